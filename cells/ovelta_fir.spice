@@ -1,0 +1,212 @@
+* Ovelta FIR residue bank
+* Top switch, C_F with its reset, and the write caps C1, C2a, C2b of each
+* side. The copy puts delta = -(C_dac/C_F) r on the OTA outputs, where C1 and
+* C2[sel] sit through write switches; at the next sampling edge C1 (crossed,
+* +c1) and C2[sel] (straight, -c2) share charge with the top nodes while the
+* bottom plates are still held on the input.
+.subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b vdda vss
+
+* top-switch buffer
+XPts1 tsb ts vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNts1 tsb ts vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPts2 tsg tsb vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNts2 tsg tsb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* sum buffers, held open until the top-switch gate is low
+XPs11 s1b s1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNs11 s1b s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPs12 s1x s1b vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPs13 s1g tsg s1x vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNs12 s1g s1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNs13 s1g tsg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPs2a1 s2ab s2a vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNs2a1 s2ab s2a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPs2a2 s2ax s2ab vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPs2a3 s2ag tsg s2ax vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNs2a2 s2ag s2ab vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNs2a3 s2ag tsg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPs2b1 s2bb s2b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNs2b1 s2bb s2b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPs2b2 s2bx s2bb vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPs2b3 s2bg tsg s2bx vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNs2b2 s2bg s2bb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNs2b3 s2bg tsg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* sum gate complements for the p sides of the sum gates
+XPcs1 s1gb s1g vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNcs1 s1gb s1g vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPcs2a s2agb s2ag vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNcs2a s2agb s2ag vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPcs2b s2bgb s2bg vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNcs2b s2bgb s2bg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reset gate: NOR of not-rst and every write gate
+* The reset switch closes only once all write switches are open, so the held
+* deltas never see the reset edge.
+XPr1 rstb rst vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNr1 rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPr2 r1 rstb vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPr3 r2 w1g r1 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPr4 r3 w2ag r2 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPr5 rstx w2bg r3 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNr2 rstx rstb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNr3 rstx w1g vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNr4 rstx w2ag vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNr5 rstx w2bg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPr6 rstn rstx vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNr6 rstn rstx vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPr7 rstg rstn vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNr7 rstg rstn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* write gates: NOR of not-w and the reset gate; wXb to the p gates, wXg to the n gates
+XPw11 w1i w1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw11 w1i w1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw12 w1x w1i vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPw13 w1y rstg w1x vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNw12 w1y w1i vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNw13 w1y rstg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw14 w1b w1y vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw14 w1b w1y vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw15 w1g w1b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw15 w1g w1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2a1 w2ai w2a vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2a1 w2ai w2a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2a2 w2ax w2ai vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPw2a3 w2ay rstg w2ax vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNw2a2 w2ay w2ai vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNw2a3 w2ay rstg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2a4 w2ab w2ay vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2a4 w2ab w2ay vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2a5 w2ag w2ab vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2a5 w2ag w2ab vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2b1 w2bi w2b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2b1 w2bi w2b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2b2 w2bx w2bi vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPw2b3 w2by rstg w2bx vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XNw2b2 w2by w2bi vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNw2b3 w2by rstg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2b4 w2bb w2by vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2b4 w2bb w2by vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPw2b5 w2bg w2bb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNw2b5 w2bg w2bb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* P side
+XTSp tp tsg vgp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ TG: mid-rail at slow needs both halves, about 10 kOhm
+XTSPp tp tsb vgp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XRSp vgp rstg outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRSPp vgp rstn outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* C_F, 4 units, top plate on the virtual ground
+XCFp00 vgp outp cap_cmim w=4.4u l=4.4u
+XCFp01 vgp outp cap_cmim w=4.4u l=4.4u
+XCFp02 vgp outp cap_cmim w=4.4u l=4.4u
+XCFp03 vgp outp cap_cmim w=4.4u l=4.4u
+* C1, 12.5 units
+XC1p00 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p01 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p02 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p03 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p04 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p05 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p06 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p07 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p08 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p09 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p10 c1p vss cap_cmim w=4.4u l=4.4u
+XC1p11 c1p vss cap_cmim w=4.4u l=4.4u
+XC1pH c1p vss cap_cmim w=4.4u l=2.2u
+* C2a and C2b, 6.25 units each
+XCAp00 c2ap vss cap_cmim w=4.4u l=4.4u
+XCAp01 c2ap vss cap_cmim w=4.4u l=4.4u
+XCAp02 c2ap vss cap_cmim w=4.4u l=4.4u
+XCAp03 c2ap vss cap_cmim w=4.4u l=4.4u
+XCAp04 c2ap vss cap_cmim w=4.4u l=4.4u
+XCAp05 c2ap vss cap_cmim w=4.4u l=4.4u
+XCApQ c2ap vss cap_cmim w=2.2u l=2.2u
+XCBp00 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBp01 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBp02 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBp03 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBp04 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBp05 c2bp vss cap_cmim w=4.4u l=4.4u
+XCBpQ c2bp vss cap_cmim w=2.2u l=2.2u
+* write switches
+XWc1Np c1p w1g outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc1Pp c1p w1b outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2aNp c2ap w2ag outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc2aPp c2ap w2ab outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2bNp c2bp w2bg outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc2bPp c2bp w2bb outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sum switches: C1 crosses to the other top node, C2 stays
+XS1p c1p s1g tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
+XS1pP c1p s1gb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSAp c2ap s2ag tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XSApP c2ap s2agb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSBp c2bp s2bg tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XSBpP c2bp s2bgb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* wiring
+XWvgp vgp vss cparasitic c=5f
+XWoutp outp vss cparasitic c=6f
+XWc1p c1p vss cparasitic c=4f
+XWc2ap c2ap vss cparasitic c=3f
+XWc2bp c2bp vss cparasitic c=3f
+
+* N side
+XTSn tn tsg vgn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ TG: mid-rail at slow needs both halves, about 10 kOhm
+XTSPn tn tsb vgn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XRSn vgn rstg outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRSPn vgn rstn outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* C_F, 4 units, top plate on the virtual ground
+XCFn00 vgn outn cap_cmim w=4.4u l=4.4u
+XCFn01 vgn outn cap_cmim w=4.4u l=4.4u
+XCFn02 vgn outn cap_cmim w=4.4u l=4.4u
+XCFn03 vgn outn cap_cmim w=4.4u l=4.4u
+* C1, 12.5 units
+XC1n00 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n01 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n02 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n03 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n04 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n05 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n06 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n07 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n08 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n09 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n10 c1n vss cap_cmim w=4.4u l=4.4u
+XC1n11 c1n vss cap_cmim w=4.4u l=4.4u
+XC1nH c1n vss cap_cmim w=4.4u l=2.2u
+* C2a and C2b, 6.25 units each
+XCAn00 c2an vss cap_cmim w=4.4u l=4.4u
+XCAn01 c2an vss cap_cmim w=4.4u l=4.4u
+XCAn02 c2an vss cap_cmim w=4.4u l=4.4u
+XCAn03 c2an vss cap_cmim w=4.4u l=4.4u
+XCAn04 c2an vss cap_cmim w=4.4u l=4.4u
+XCAn05 c2an vss cap_cmim w=4.4u l=4.4u
+XCAnQ c2an vss cap_cmim w=2.2u l=2.2u
+XCBn00 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBn01 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBn02 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBn03 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBn04 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBn05 c2bn vss cap_cmim w=4.4u l=4.4u
+XCBnQ c2bn vss cap_cmim w=2.2u l=2.2u
+* write switches
+XWc1Nn c1n w1g outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc1Pn c1n w1b outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2aNn c2an w2ag outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc2aPn c2an w2ab outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2bNn c2bn w2bg outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWc2bPn c2bn w2bb outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sum switches: C1 crosses to the other top node, C2 stays
+XS1n c1n s1g tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
+XS1nP c1n s1gb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSAn c2an s2ag tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XSAnP c2an s2agb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XSBn c2bn s2bg tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XSBnP c2bn s2bgb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* wiring
+XWvgn vgn vss cparasitic c=5f
+XWoutn outn vss cparasitic c=6f
+XWc1n c1n vss cparasitic c=4f
+XWc2an c2an vss cparasitic c=3f
+XWc2bn c2bn vss cparasitic c=3f
+.ends ovelta_fir

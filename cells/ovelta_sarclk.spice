@@ -1,0 +1,53 @@
+* Asynchronous comparator clock
+.subckt ovelta_sarclk en valid clkc ibn vdda vss
+
+* buffer enable and valid
+XI1 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI2 enb en vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI3 enbuf enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI4 enbuf enb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI5 validb valid vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XI6 validb valid vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* arm when enabled and not valid
+XA1 armb enbuf a1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA2 a1 validb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA3 armb enbuf vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA4 armb validb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA5 arm armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XA6 arm armb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* starve the ramp node
+* The ramp discharges through a 200 nA sink, and the sink stops drawing
+* once the node is at ground, so the stage has no static current. The ramp
+* has no regenerative snap: a positive-feedback pull-down on this few-fF node
+* made the whole-converter transient fail with 'timestep too small'.
+XS1 ramp arm vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ recharges the ramp while valid is high
+XS2 ramp arm sink vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ releases the sink
+XS3 sink ibn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 200 nA mirror of ibn
+XCW1 ramp vss cparasitic c=0.5f
+
+* sense the ramp with a long-channel inverter
+* Its trip point scales with the supply, which offsets the slower
+* devices at the slow corner; the long channels keep the crowbar current
+* of the 20 ns ramp near 0.5 uA until the ramp reaches ground.
+XT1 ready ramp vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT2 ready ramp vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XT3 ready armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ clears ready at once when disarmed
+XCW3 ready vss cparasitic c=2f
+
+* gate the clock with NAND3
+* Valid and enable reach the output through this gate alone, so the
+* falling edge skips the ramp.
+XG1 clkb enbuf g1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG2 g1 validb g2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG3 g2 ready vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG4 clkb enbuf vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG5 clkb validb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG6 clkb ready vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* drive clock output
+XO1 clkc clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XO2 clkc clkb vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ drives the comparator clock input
+XCW2 clkc vss cparasitic c=1f
+.ends ovelta_sarclk

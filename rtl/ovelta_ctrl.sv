@@ -1,0 +1,195 @@
+// Ovelta SAR control logic
+
+module ovelta_ctrl (
+    input  logic [4:0]  in,
+    output logic [28:0] out
+);
+
+  // Unpack inputs
+  logic clk, rst_n, cmp_p, cmp_n, cmp_valid;
+  assign clk       = in[4];
+  assign rst_n     = in[3];
+  assign cmp_p     = in[2];
+  assign cmp_n     = in[1];
+  assign cmp_valid = in[0];
+
+  // Use cmp_n alone, since cmp_p is its complement once settled
+  logic unused_cmp_p;
+  assign unused_cmp_p = cmp_p;
+
+  logic trk, conv, en, ts, rst, s1, s2a, s2b, w1, w2a, w2b, dvalid;
+  logic [5:0] dp, dn;
+  logic [4:0] dout;
+
+  // Hold conversion registers clear while clk is high
+  // Only clk and cmp_valid edges exist, and cmp_valid only counts while clk
+  // is low: the clk-high half has no comparator activity, so every register
+  // clocked by cmp_valid is held clear or held by its enable there. The
+  // ordering that clk rise needs (write switches open, then OTA reset, then
+  // TGs) is made by interlocks in the analog cells, so here all of them move
+  // on that one edge. clk and cmp_valid edges must lie a few ns apart, which
+  // the comparator clock delay of about 20 ns ensures.
+
+  // First clk fall after reset
+  logic live;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) live <= 1'b0;
+    else        live <= 1'b1;
+
+  // Clear level of the conversion half
+  // Gating clk with live makes every rst_n fall an edge of the clear, also
+  // when clk already held it high over unknown register contents. Until live
+  // is set the step registers are held by their data instead.
+  logic convert_clear, converting;
+  assign convert_clear = (clk & live) | ~rst_n;
+  assign converting    = live & ~clk;
+
+  // Count decisions since clk fell
+  // Thermometer code: step[k] is set by the k-th cmp_valid rise and saturates
+  // at 7, so later rises change nothing.
+  logic [7:1] step;
+  always_ff @(posedge cmp_valid or posedge convert_clear)
+    if (convert_clear)   step <= '0;
+    else if (converting) step <= {step[6:1], 1'b1};
+
+  // Mark end of conversion
+  logic eoc;
+  assign eoc = step[6] & ~step[7];
+
+  // Mark valid falls after the first and seventh rise
+  logic fall1, fall7;
+  always_ff @(negedge cmp_valid or posedge convert_clear)
+    if (convert_clear) begin
+      fall1 <= 1'b0;
+      fall7 <= 1'b0;
+    end else begin
+      fall1 <= step[1];
+      fall7 <= step[7];
+    end
+
+  // Load trial code and decide bits
+  // dp and dn are separate registers, so a driver input never sees a decode.
+  // The first trial is loaded at the first rise with the drivers still off.
+  always_ff @(posedge cmp_valid or posedge convert_clear)
+    if (convert_clear) begin
+      dp <= '0;
+      dn <= '0;
+    end else if (converting) begin
+      if (!step[1]) begin
+        dp <= 6'b100000;
+        dn <= 6'b011111;
+      end else if (!step[6]) begin
+        for (int i = 5; i >= 1; i--) begin
+          if (step[6-i] && !step[7-i]) begin
+            dp[i]   <= cmp_n;
+            dn[i]   <= ~cmp_n;
+            dp[i-1] <= 1'b1;
+            dn[i-1] <= (i == 1);
+          end
+        end
+      end
+    end
+
+  // Capture code at end of conversion
+  logic [4:0] code;
+  always_ff @(posedge cmp_valid or negedge rst_n)
+    if (!rst_n)                  code <= '0;
+    else if (converting && eoc) code <= dp[5:1];
+
+  // Decide overload skip
+  // dp[5:1] is complete from the sixth rise on, so at the seventh rise it
+  // holds this cycle's code.
+  logic [1:0] end_count;
+  logic       end_code, skip;
+  assign end_code = (dp[5:1] == 5'd0) || (dp[5:1] == 5'd31);
+  assign skip     = end_code && (end_count == 2'd2);
+
+  // Flag a complete conversion and a made copy
+  // Both are held through the clk high half and cleared during the sum.
+  logic sum_phase, done, copied, done_clear;
+  assign sum_phase  = rst_n & live & ~clk & ~step[1];
+  assign done_clear = sum_phase | ~rst_n;
+  always_ff @(posedge cmp_valid or posedge done_clear)
+    if (done_clear) begin
+      done   <= 1'b0;
+      copied <= 1'b0;
+    end else if (converting && eoc) begin
+      done   <= 1'b1;
+      copied <= ~skip;
+    end
+
+  // Close write switches and release OTA reset at end of conversion
+  // One register drives both w1 and rst, so the reset opens exactly when the
+  // write switches close; the FIR cell opens its reset gate first. The C2
+  // halves have own registers, because sel toggles on the clk rise that
+  // clears them.
+  logic sel, write1, write2a, write2b;
+  always_ff @(posedge cmp_valid or posedge convert_clear)
+    if (convert_clear) begin
+      write1  <= 1'b0;
+      write2a <= 1'b0;
+      write2b <= 1'b0;
+    end else if (converting && eoc) begin
+      write1  <= ~skip;
+      write2a <= ~skip & ~sel;
+      write2b <= ~skip & sel;
+    end
+
+  // Toggle ping-pong select and register output code
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sel       <= 1'b0;
+      dout      <= '0;
+      end_count <= '0;
+    end else if (live) begin
+      sel <= ~sel;
+      if (done) begin
+        dout <= code;
+        if ((code == 5'd0) || (code == 5'd31))
+          end_count <= (end_count == 2'd2) ? 2'd2 : end_count + 2'd1;
+        else
+          end_count <= 2'd0;
+      end
+    end
+
+  // Mark write caps empty
+  // A cap that missed its copy holds either unknown charge (after reset) or
+  // the level left by its last sum, so it stays out of its next sum, which
+  // gives delta = 0. The marks follow the copy of the ending cycle at clk
+  // rise: a skipped copy and an unfinished conversion both leave C1 and
+  // C2[sel] empty, a made copy fills them.
+  logic empty1, empty2a, empty2b;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      empty1  <= 1'b1;
+      empty2a <= 1'b1;
+      empty2b <= 1'b1;
+    end else if (live) begin
+      empty1 <= ~copied;
+      if (sel) empty2b <= ~copied;
+      else     empty2a <= ~copied;
+    end
+
+  // Decode outputs
+  // en, ts and the sum switches see clk and rst_n themselves: each reaches
+  // the gate before the register clear it causes, so a clearing register
+  // cannot glitch them, and sel and the marks only change after ~clk has
+  // already closed the sum gates. dvalid is clk over a flag that is steady
+  // at both clk edges; every other output is one register.
+  assign trk    = ~step[1];
+  assign conv   = fall1;
+  assign en     = rst_n & live & ~clk & ~step[7];
+  assign ts     = clk | fall7 | ~live | ~rst_n;
+  assign rst    = ~write1;
+  assign s1     = sum_phase & ~empty1;
+  assign s2a    = sum_phase & ~sel & ~empty2a;
+  assign s2b    = sum_phase & sel & ~empty2b;
+  assign w1     = write1;
+  assign w2a    = write2a;
+  assign w2b    = write2b;
+  assign dvalid = clk & done;
+
+  // Pack outputs
+  assign out = {trk, conv, dp, dn, en, ts, rst, s1, s2a, s2b, w1, w2a, w2b, dout, dvalid};
+
+endmodule

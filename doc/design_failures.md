@@ -1,0 +1,100 @@
+# Design failures
+
+Each entry gives what failed, why, and what changed. Runs are named by the
+bench and corner that showed the failure.
+
+## Comparator cycle in the track half never decided
+The first sequence timed the OTA reset and the closing of the sampling gates
+at the clock rise with one comparator cycle in the clock-high half. In a
+whole-converter run (tt) that decision took 236 ns or never came: the
+comparator inputs were the top nodes sitting on the OTA virtual grounds, with
+almost no differential signal and a common mode set only by charge.
+Fix: nothing happens on the comparator while the clock is high. The orders at
+the clock rise are made inside the cells. The FIR cell closes the OTA reset only
+once every write-switch gate is low, and closes a write switch only once the
+reset gate is low; the sampler's gate buffer has a slow rising edge (5 to 10 ns)
+and a fast falling edge, and the drivers' enable has a 1.2 to 2 ns rising
+delay, so the gates close after the drivers and write switches are off.
+
+## Logic reset never applied in simulation
+The bench held rst_n low from time zero, so the asynchronous resets in the RTL
+never saw a falling edge; Verilator started every register at 0, the empty
+marks of the write caps were clear, and the first sum shared charge with caps
+at 0 V, pulling both top nodes down by 220 mV.
+Fix: the converter benches pulse reset (high, low from 0.1 to 0.5 us, high).
+
+## NMOS-only switches at mid-rail at the slow corner
+The top, reset and sum switches were single NMOS devices. At the slow corner
+(1.08 V, 0 C) with the virtual grounds at vcm (0.52 V) a 1 um NMOS is about
+65 kOhm, which stretches the copy and leaves the sum unsettled.
+Fix: transmission gates, 3/6 um for the top and sum switches (about 10 kOhm at
+slow) and 1/2 um for the reset and write switches.
+
+## Regenerative snap in the comparator clock stopped the transient
+sarclk pulled its few-fF ramp node to ground with positive feedback once the
+sense inverter tripped. The whole-converter transient (tt) stopped there with
+'timestep too small'.
+Fix: the snap transistor was removed; the ramp runs to ground on its 200 nA
+sink, which costs about 0.07 uW of crowbar current in the long-channel sense
+inverter. This run had rshunt set and trtol at 1 (see 'Transient stopped
+with timestep too small' below), which may have shared the blame.
+
+## Shared driver rails stopped the transient
+A driver variant with one enable pair per side, shared by all plates through
+common VREF and VSS rails, left the rails floating while tracking; the
+transient (tt) stopped with 'timestep too small' at the reference node.
+Fix: each plate has its own enable in series with its switch (6 devices a
+plate instead of 10 for NAND/NOR gating). This run too had rshunt set and
+trtol at 1.
+
+## Operating point of the converter
+The operating point of the whole converter does not converge (latches and
+floating switch nodes); ngspice then falls back to a transient operating
+point that can leave latches metastable.
+Fix: the converter and copy benches start with uic from zero and pulse the
+logic reset.
+
+## Comparator and comparator clock, first cut
+At the slow corner the comparator decided the wrong sign because the latch
+gates sat on the StrongARM output nodes and loaded them by state; identical
+isolating inverters on both sides fixed it. A MIM capacitor on the sarclk ramp
+node stopped the slow-corner operating point from converging; the device
+capacitances now set the delay. A PMOS-threshold sense stage gave 12.6 to 33 ns
+of delay over the corners; a supply-tracking inverter gives 20.7 to 24.7 ns.
+
+## Transient stopped with 'timestep too small'
+Whole-converter runs stopped with 'timestep too small' at random points
+(function at slow after 24 and 34 us, at fast after 38 us, function_tt at tt
+after 14 us with reltol 1e-3), always where the comparator clock's ramp trips
+its sense inverter. Two settings caused it: ngspice drops trtol to 1 when the
+circuit has XSPICE devices (the d_cosim logic and its bridges), and rshunt
+(1 Tohm on every node, set to help the operating point) made the failing
+step reproducible within 1.3 us. A 3 us tt run without rshunt and with
+'set xtrtol=7' passed with the same top-node voltages within 20 uV.
+Fix: the converter decks set xtrtol=7 and no rshunt, keep reltol 1e-4 and a
+2 ns step limit (5 ns still failed).
+
+The first suspect was a perfectly balanced first comparison: when no tap is
+summed (after reset or a skipped copy) both top nodes sit at exactly the
+reset level, and only noise ends such a decision in silicon. The comparator's
+inn input device is 2% wider, a built-in offset of about 0.7 mV that the loop
+shapes like any comparator offset, so such a decision resolves at once. It was
+not the cause of the stops above, and it stays for the silicon case.
+
+## Cost of a conversion cycle
+The first whole-converter deck took 19.5 s of CPU a conversion cycle (tt),
+against the 6 s budget. The time goes into device evaluation (16.3 of 17.9 s
+in one run), at about 300 time points for each comparator decision.
+Attempts, each measured on the same 3 us tt run:
+1. reltol 1e-3 instead of 1e-4, with a 1 to 2 ns step limit: 1485 against
+   2599 time points a cycle, but a 100-cycle run stopped with 'timestep too
+   small' and, without rshunt, the 1e-3 runs lost the conversion altogether;
+   reltol stays 1e-4 (KLU and device bypass gave nothing).
+2. Drivers with a per-plate enable in series with each switch (76 devices
+   instead of 124): 32 against 39.5 s for the 3 us run.
+3. One buffer stage for the comparator's valid instead of five: fewer time
+   points a decision, within the run-to-run spread.
+4. 'set xtrtol=7' (trtol back to its default of 7 with XSPICE devices) and
+   no rshunt: 1626 against 2599 time points a cycle.
+The best figure is the one recorded in the README from the function_tt run;
+while it is above 6 s the item stays open in signoff/pending (cpu_per_cycle).
