@@ -8,7 +8,7 @@ Ovelta copy: residue copy error on the write caps
 * error into static, settling and hold parts.
 
 .param tper=1u tclk=750n
-.options reltol=1e-4
+.options reltol=1e-4 rshunt=1e12
 .param lsb=62.5m
 .param r1={0.25*lsb} r2={-0.25*lsb} r3={0.5*lsb} r4={-0.5*lsb}
 .param r5={0.5*lsb+20m} r6={-0.5*lsb-20m}

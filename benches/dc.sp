@@ -9,7 +9,6 @@ VINN inns 0 0.25
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 1n 105.5u 0 2n uic
 set wr_singlescale

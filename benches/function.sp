@@ -10,7 +10,6 @@ VINN inns 0 PWL(0 0.055 30.75u 0.055 30.76u 0.945)
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 1n 61.5u 0 2n uic
 set wr_singlescale

@@ -11,7 +11,6 @@ VINN inns 0 PWL(0 0.925 20.75u 0.925 20.76u 0.725 40.75u 0.725 40.76u 0.5
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 tran 1n 101.5u 0 2n uic
 set wr_singlescale

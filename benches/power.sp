@@ -10,7 +10,6 @@ VINN inns 0 SIN(0.5 -0.4456 5k)
 
 .control
 set num_threads=1
-set xtrtol=7
 save i(VDDA) i(VREFS) v(vdda) v(vrefs)
 tran 1n 25u 0 2n uic
 let p_supply = -i(VDDA)*v(vdda)

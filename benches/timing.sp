@@ -14,7 +14,6 @@ VINN inns 0 PWL(0 0.5 2.75u 0.5 2.76u 0.46875 4.75u 0.46875 4.76u 0.59375
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(clk) v(xadc.bp0) v(vdda) v(vrefs)
 tran 0.5n 9u 0 2n uic
 let worst = 0

@@ -36,7 +36,7 @@ sense inverter tripped. The whole-converter transient (tt) stopped there with
 'timestep too small'.
 Fix: the snap transistor was removed; the ramp runs to ground on its 200 nA
 sink, which costs about 0.07 uW of crowbar current in the long-channel sense
-inverter. This run had rshunt set and trtol at 1 (see 'Transient stopped
+inverter. This run had rshunt set and trtol at 1 (see 'Transient stops
 with timestep too small' below), which may have shared the blame.
 
 ## Shared driver rails stopped the transient
@@ -52,7 +52,7 @@ The operating point of the whole converter does not converge (latches and
 floating switch nodes); ngspice then falls back to a transient operating
 point that can leave latches metastable.
 Fix: the converter and copy benches start with uic from zero and pulse the
-logic reset.
+logic reset; rshunt of 1 Tohm ties the floating switch nodes.
 
 ## Comparator and comparator clock, first cut
 At the slow corner the comparator decided the wrong sign because the latch
@@ -62,24 +62,32 @@ node stopped the slow-corner operating point from converging; the device
 capacitances now set the delay. A PMOS-threshold sense stage gave 12.6 to 33 ns
 of delay over the corners; a supply-tracking inverter gives 20.7 to 24.7 ns.
 
-## Transient stopped with 'timestep too small'
-Whole-converter runs stopped with 'timestep too small' at random points
-(function at slow after 24 and 34 us, at fast after 38 us, function_tt at tt
-after 14 us with reltol 1e-3), always where the comparator clock's ramp trips
-its sense inverter. Two settings caused it: ngspice drops trtol to 1 when the
-circuit has XSPICE devices (the d_cosim logic and its bridges), and rshunt
-(1 Tohm on every node, set to help the operating point) made the failing
-step reproducible within 1.3 us. A 3 us tt run without rshunt and with
-'set xtrtol=7' passed with the same top-node voltages within 20 uV.
-Fix: the converter decks set xtrtol=7 and no rshunt, keep reltol 1e-4 and a
-2 ns step limit (5 ns still failed).
+## Transient stops with 'timestep too small'
+Whole-converter runs can stop with 'timestep too small' (no node named) at the
+moment the comparator clock starts to rise, after the sarclk ramp has crossed
+the trip point of its sense inverter. Seen: function at slow after 24 and
+34 us, at fast after 38 us, function_tt at tt after 14 us with reltol 1e-3.
+The runs are deterministic, so a given deck at a given corner either always
+completes or always stops at the same time.
+Tried, none of which removed it: reltol 1e-3; 'set xtrtol=7' (ngspice drops
+trtol to 1 when XSPICE devices are present; 7 gave 1626 against 2599 time
+points a cycle but stopped sooner); dropping rshunt; step limits of 1, 2 and
+5 ns; itl4=100, maxord=2, gmin=1e-15; a 0.5 um sense inverter; a MOS or a
+MIM timing capacitor on the ramp (a cap_cmim with its 55 mOhm plate
+resistance on this 200 nA node stopped the run at once); a plain inverter in
+place of the clock NAND3; an ideal current in place of the ramp's mirror.
+The comparator clock of the first cut (2 um sense inverter, NAND3 gate, no
+timing capacitor) with reltol 1e-4, rshunt 1 Tohm and a 2 ns step limit is
+the setting under which function_tt (tt, 100 cycles) and function (fast)
+completed, and it is what the decks use. A run that stops gives no figure, so
+its row fails and stands in signoff/pending with this reason.
 
 The first suspect was a perfectly balanced first comparison: when no tap is
 summed (after reset or a skipped copy) both top nodes sit at exactly the
 reset level, and only noise ends such a decision in silicon. The comparator's
 inn input device is 2% wider, a built-in offset of about 0.7 mV that the loop
 shapes like any comparator offset, so such a decision resolves at once. It was
-not the cause of the stops above, and it stays for the silicon case.
+not the cause of the stops, and it stays for the silicon case.
 
 ## Cost of a conversion cycle
 The first whole-converter deck took 19.5 s of CPU a conversion cycle (tt),
@@ -95,6 +103,7 @@ Attempts, each measured on the same 3 us tt run:
 3. One buffer stage for the comparator's valid instead of five: fewer time
    points a decision, within the run-to-run spread.
 4. 'set xtrtol=7' (trtol back to its default of 7 with XSPICE devices) and
-   no rshunt: 1626 against 2599 time points a cycle.
+   no rshunt: 1626 against 2599 time points a cycle, but the runs stopped
+   (see above), so the decks keep trtol at 1.
 The best figure is the one recorded in the README from the function_tt run;
 while it is above 6 s the item stays open in signoff/pending (cpu_per_cycle).
