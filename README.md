@@ -30,7 +30,38 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/ovelta.toml`
+(the CI run of 2026-12-22, 39 minutes on 8 cores), on the schematic: every
+analog block is transistors with junction areas and estimated wire loads, the
+logic is the RTL through d_cosim, and no layout is extracted yet. Rows that
+the specification states on the extracted core are therefore schematic
+figures. The model, the logic bench and the flow are not built yet.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| function_tt, worst level error (five-level staircase, 20 cycles a level) | <= 1% of span | 0.156% | | | met (schematic) |
+| function, worst end error (+-0.89 V, 30 cycles each) | <= 1% | 0.099% | stops | 0.099% | open: transient stops at 24.3 us at slow |
+| dc_mean, 100-cycle mean at +0.5 V, two mismatch seeds | <= 1% | 0.0625%, 0% | stops | stops | open: transient stops at slow and fast |
+| power, analog supply plus reference | <= 12 uW | 11.93 uW | | | met (schematic) |
+| power stretch | <= 7 uW | 11.93 uW | | | missed, stretch |
+| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 204.4 ns | | met (schematic) |
+| copy_error, residues +-0.25 and +-0.5 LSB | <= 3% | 15.2% | 19.6% | 18.5% | open: OTA gain 35 to 39 dB |
+| ota_pm, copy configuration | >= 60 deg | 102.3 | 135.3 | 103.0 | met (schematic) |
+| ota_cm_pm, CMFB loop in copy | >= 45 deg | 101.0 | 113.4 | 96.1 | met (schematic) |
+| ota_reset_pm, worse reset configuration | >= 45 deg | 75.5 | 81.1 | 75.7 | met (schematic) |
+| bias_startup, to 98% of the running current | <= 20 us | 9.61 us | 10.97 us | 9.57 us | met (schematic) |
+| sndr, model_agreement, logic and flow rows | | | | | not built yet |
+
+The copy bench splits its tt error into a static part of 14.7% (the OTA's
+finite gain), a settling part of 0.3% and a hold part of 0.3%; residues of
++-(0.5 LSB + 20 mV) give 15.5%. The group capacitances of the first three
+mismatch seeds of the CDAC are printed by `make cdac-draws` (sigma of a unit
+about 0.2%).
+
+A whole-converter deck costs about 19 s of CPU a conversion cycle (function_tt
+at tt: 101.5 cycles in 32 minutes of a single-threaded ngspice run), against a
+budget of 6 s; the whole sign-off run took 39 minutes on 8 cores. Both stand
+in `signoff/pending`, and the attempts are in `doc/design_failures.md`.
 
 ## Running it
 
