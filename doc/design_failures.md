@@ -107,3 +107,16 @@ Attempts, each measured on the same 3 us tt run:
    (see above), so the decks keep trtol at 1.
 The best figure is the one recorded in the README from the function_tt run;
 while it is above 6 s the item stays open in signoff/pending (cpu_per_cycle).
+
+## Copy error far above 3%
+The copy bench reads 15.2% at tt, 19.6% at slow and 18.5% at fast. At tt the
+static part is 14.7%, settling 0.3% and hold 0.3%: the first-cut
+current-reuse OTA has 35 to 39 dB of open-loop gain (the lv NMOS gives an
+intrinsic gain of 35 to 40 at 2 um, and at vcm of about 0.49 V there is no
+headroom for an NMOS cascode), so 1/(1 + A beta) with beta = 0.108 alone is
+10 to 14%. A smaller C_F that pre-compensates the tt loss was worked through
+and not built: it lowers beta and so raises the loss, and the 4.4% spread of
+the loss over the corners stays, so it cannot bring all three corners within
+3%. The fix needs more gain (gain boosting, or split AC-coupled gates with a
+cascode); no attempt at it is recorded yet, and the row stands in
+signoff/pending with its best figure.
