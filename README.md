@@ -30,8 +30,11 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/ovelta.toml`
-(the CI run of 2026-12-22, 39 minutes on 8 cores), on the schematic: every
+The figures below come from one run of `signoff run signoff/ovelta.toml`
+(the CI run of 2026-12-22, 39 minutes on 8 cores); where that report gives a
+row only as its worst value and range, the value at each corner, and the
+copy bench's split, come from `signoff sim signoff/ovelta.toml BENCH --corner
+C` of the same decks. All are on the schematic: every
 analog block is transistors with junction areas and estimated wire loads, the
 logic is the RTL through d_cosim, and no layout is extracted yet. Rows that
 the specification states on the extracted core are therefore schematic
