@@ -36,7 +36,7 @@ sense inverter tripped. The whole-converter transient (tt) stopped there with
 'timestep too small'.
 Fix: the snap transistor was removed; the ramp runs to ground on its 200 nA
 sink, which costs about 0.07 uW of crowbar current in the long-channel sense
-inverter. This run had rshunt set and trtol at 1 (see 'Transient stops
+inverter, and the delay is now 24 to 29 ns over the corners (bench comp). This run had rshunt set and trtol at 1 (see 'Transient stops
 with timestep too small' below), which may have shared the blame.
 
 ## Shared driver rails stopped the transient
