@@ -36,8 +36,9 @@ sense inverter tripped. The whole-converter transient (tt) stopped there with
 'timestep too small'.
 Fix: the snap transistor was removed; the ramp runs to ground on its 200 nA
 sink, which costs about 0.07 uW of crowbar current in the long-channel sense
-inverter, and the delay is now 24 to 29 ns over the corners (bench comp). This run had rshunt set and trtol at 1 (see 'Transient stops
-with timestep too small' below), which may have shared the blame.
+inverter, and the delay is now 24 to 29 ns over the corners (bench comp).
+This run had rshunt set and trtol at 1 (see 'Transient stops with timestep
+too small' below), which may have shared the blame.
 
 ## Shared driver rails stopped the transient
 A driver variant with one enable pair per side, shared by all plates through
@@ -78,8 +79,9 @@ resistance on this 200 nA node stopped the run at once); a plain inverter in
 place of the clock NAND3; an ideal current in place of the ramp's mirror.
 The comparator clock of the first cut (2 um sense inverter, NAND3 gate, no
 timing capacitor) with reltol 1e-4, rshunt 1 Tohm and a 2 ns step limit is
-the setting under which function_tt (tt, 100 cycles) and function (fast)
-completed, and it is what the decks use. A run that stops gives no figure, so
+the setting under which function_tt (tt, 100 cycles), function (tt and
+fast) and dc (tt, both seeds) completed in the sign-off run, and it is what
+the decks use. A run that stops gives no figure, so
 its row fails and stands in signoff/pending with this reason.
 
 The first suspect was a perfectly balanced first comparison: when no tap is
