@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ovelta.toml
 
-.PHONY: all rtl test test-ctrl test-codes signoff sim-tt cdac-draws clean
+.PHONY: all rtl test test-ctrl test-codes test-cputime test-taps signoff sim-tt cdac-draws crossings clean
 
 all: rtl
 
@@ -16,8 +16,8 @@ build/rtl/ovelta_ctrl.so: rtl/ovelta_ctrl.sv
 	cd build/rtl && rm -rf ovelta_ctrl_obj_dir && ngspice vlnggen -- -sv ovelta_ctrl.v > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	test -f $@
 
-# own tests: control sequence and the code measurement
-test: test-ctrl test-codes
+# own tests: control sequence and the measurements of codes, CPU and taps
+test: test-ctrl test-codes test-cputime test-taps
 
 test-ctrl:
 	mkdir -p build/tests
@@ -26,6 +26,12 @@ test-ctrl:
 
 test-codes:
 	tclsh tests/codes/test_codes.tcl
+
+test-cputime:
+	tclsh tests/cputime/test_cputime.tcl
+
+test-taps:
+	tclsh tests/taps/test_taps.tcl
 
 # whole sign-off, every corner
 signoff: rtl
@@ -37,6 +43,20 @@ cdac-draws:
 	for run in build/cdac-draws/spec/cdac/tt_sample_*; do \
 		echo "$$run"; grep -E '^(c|dev)_[pn][0-5]_' $$run/run.log || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := crossings/ovelta_crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := comp copy ota_loop startup order
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench $$corner"; done; done | xargs -P 4 -n 2 sh -c \
+		'$(SIGNOFF) sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $$corner"; grep -h -E '^[a-z_0-9]+ += ' build/crossings/$${bench}_$$corner/spec/$$bench/$$corner/run.log build/crossings/$${bench}_$$corner/spec/$$bench/$$corner/post.log 2>/dev/null; \
+	done; done | tee build/crossings/summary.txt
 
 # the converter at typical
 sim-tt: rtl

@@ -139,6 +139,9 @@ proc value_at {rows column time} {
 }
 
 # Find dvalid pulses
+# dvalid rises half a clock after dout changes and falls at the next clock
+# rise, so the last pulse of a run is still high at the end of the file: it
+# ends there.
 set threshold [expr {$vdd / 2.0}]
 set pulses {}
 set rise_time ""
@@ -159,9 +162,59 @@ foreach row $rows {
     }
     set previous $row
 }
-puts "found [llength $pulses] dvalid pulses"
 if {$rise_time ne ""} {
-    puts "ignored an unfinished dvalid pulse at the end of the file"
+    lappend pulses [list $rise_time [lindex $rows end 0]]
+    puts "counted a dvalid pulse still high at the end of the file"
+}
+puts "found [llength $pulses] dvalid pulses"
+
+# Find dout transitions
+# A transition is any bit crossing half the supply, in either direction.
+set transitions {}
+foreach column {2 3 4 5 6} {
+    set previous ""
+    foreach row $rows {
+        if {$previous ne ""} {
+            set v0 [lindex $previous $column]
+            set v1 [lindex $row $column]
+            if {($v0 < $threshold) != ($v1 < $threshold)} {
+                set t0 [lindex $previous 0]
+                set t1 [lindex $row 0]
+                lappend transitions [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            }
+        }
+        set previous $row
+    }
+}
+set transitions [lsort -real $transitions]
+
+# Time dout against dvalid
+# Each pulse's code is read at its middle. Setup runs from the last
+# transition before that point to the rise, so a code that changes after
+# dvalid rose gives a negative setup; hold runs from the rise to the first
+# transition after that point.
+set setup ""
+set hold ""
+set index 0
+set count [llength $transitions]
+foreach pulse $pulses {
+    lassign $pulse rise fall
+    set middle [expr {($rise + $fall) / 2.0}]
+    while {$index < $count && [lindex $transitions $index] < $middle} {
+        incr index
+    }
+    if {$index > 0} {
+        set value [expr {$rise - [lindex $transitions [expr {$index - 1}]]}]
+        if {$setup eq "" || $value < $setup} {
+            set setup $value
+        }
+    }
+    if {$index < $count} {
+        set value [expr {[lindex $transitions $index] - $rise}]
+        if {$hold eq "" || $value < $hold} {
+            set hold $value
+        }
+    }
 }
 
 # Sample codes at mid pulse
@@ -214,3 +267,13 @@ foreach level $levels {
     incr index
 }
 puts [format "err_pct = %.6g" $worst]
+if {$setup eq ""} {
+    puts "setup_ns not measured: no dout transition before the middle of a dvalid pulse"
+} else {
+    puts [format "setup_ns = %.6g" [expr {1e9 * $setup}]]
+}
+if {$hold eq ""} {
+    puts "hold_ns not measured: no dout transition after the middle of a dvalid pulse"
+} else {
+    puts [format "hold_ns = %.6g" [expr {1e9 * $hold}]]
+}

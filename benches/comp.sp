@@ -14,9 +14,10 @@ XMR ibn ibn 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Ven enb_src 0 PULSE({vdd} 0 100n 100p 100p 200n 1u)
 XEN en enb_src vddl 0 sg13g2_inv_1
 
-* top nodes at 0.47 V with 1 mV differential, sign changing between windows
-Vinp srcp 0 PWL(0 0.4705 600n 0.4705 610n 0.4695)
-Vinn srcn 0 PWL(0 0.4695 600n 0.4695 610n 0.4705)
+* top nodes at 0.47 V, 1 mV either side of center between windows
+.param center=0
+Vinp srcp 0 PWL(0 {0.4705+center/2} 600n {0.4705+center/2} 610n {0.4695+center/2})
+Vinn srcn 0 PWL(0 {0.4695-center/2} 600n {0.4695-center/2} 610n {0.4705-center/2})
 Rinp srcp tp 1k
 Rinn srcn tn 1k
 Ctp tp 0 975f
@@ -33,8 +34,65 @@ Cva valid 0 2f
 
 .control
 set num_threads=1
+
+* find the input offset by bisection
+* Each step reruns the first window's decisions with a DC input; reset keeps
+* the sample's mismatch. A positive offset means that tp must exceed tn by
+* that much for outp to win. The ends must decide opposite ways, else no
+* offset is printed.
+save v(outp) v(outn) v(vddc)
+set low = -30e-3
+set high = 30e-3
+set bracket = 1
+set offset_center = 0
+foreach limit -30e-3 30e-3
+  let step_center = $limit - 1e-3
+  alterparam center = $&step_center
+  reset
+  tran 20p 170n 0 1n
+  let last = length(v(outp)) - 1
+  let decision = v(outp)[last] - v(outn)[last]
+  if abs(decision) < 0.5*v(vddc)[last]
+    set bracket = 0
+  end
+  if decision*($limit) < 0
+    set bracket = 0
+  end
+end
+if $bracket = 1
+  repeat 11
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    let step_center = middle - 1e-3
+    alterparam center = $&step_center
+    reset
+    tran 20p 170n 0 1n
+    let last = length(v(outp)) - 1
+    if v(outp)[last] > v(outn)[last]
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let found = ($low + $high)/2
+  set offset_center = "$&found"
+  let offset_mv = 1e3*found
+  let offset_abs_mv = abs(offset_mv)
+  echo "offset_mv = $&offset_mv"
+  echo "offset_abs_mv = $&offset_abs_mv"
+else
+  echo "offset search: the decisions at -30 and +30 mV do not bracket the offset"
+end
+
+* center windows on the offset
+* Each window then has 1 mV of overdrive whatever the sample's mismatch.
+* Windows fixed at +-1 mV would decide alike on a sample whose offset passes
+* 1 mV, and the latch would never flip.
+destroy all
+alterparam center = $offset_center
+reset
 save v(clkc) v(valid) v(outp) v(outn) v(en) i(Vcomp) i(Vclock) v(vddc)
-tran 20p 2u
+tran 20p 2u 0 0.5n
 let vhalf = 0.5*mean(v(vddc))
 
 * time decisions, second of each window

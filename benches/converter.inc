@@ -11,10 +11,11 @@
 * The decks start from zero (uic) and pulse the logic's reset: the operating
 * point of a latch-filled circuit with floating switch nodes does not
 * converge. rshunt (1 Tohm, under 1 uV a cycle on the top nodes) ties the
-* floating switch nodes; reltol 1e-4 with a 2 ns step limit is the setting
-* under which the 100-cycle runs completed (see the design failures on
-* 'timestep too small').
-.options reltol=1e-4 rshunt=1e12
+* floating switch nodes. chgtol 1e-15 lets the truncation-error test see the
+* few-fF nodes of the comparator clock chain, so no long step spans a clock
+* edge and no Newton solve runs into NaN; reltol stays 1e-4 (see the design
+* failures on 'timestep too small').
+.options reltol=1e-4 chgtol=1e-15 rshunt=1e12
 
 * supplies and reference
 VDDA vdda 0 {vdd}

@@ -4,14 +4,19 @@ Ovelta copy: residue copy error on the write caps
 * x = 0.5 LSB + r and converts the mid-scale code 16 with the residue switch
 * on, so the top nodes hold r; the copy writes delta = (C_dac/C_F) r = 8 r on
 * C1 and C2a, and the held value is read just before the next sampling edge.
-* A second run with a long copy gives the settled value, which splits the
-* error into static, settling and hold parts.
+* Nine warm-up conversions come first (the CMFB and the OTA's flying level
+* shift settle from power-up), then residues of +-0.25 LSB, +-0.5 LSB and
+* +-(0.5 LSB + 12 mV, 3 sigma of the 4 mV comparator offset limit), each
+* copied in both orders (+r then -r, later -r then +r). Every measured copy
+* prints its gain, held delta / (8 r), on C1 and C2 (tags: p/m sign,
+* q = 0.25 LSB, h = 0.5 LSB, x = 0.5 LSB + 12 mV, 1/2 first/second order);
+* err_pct is the worst over all of them. A second run with 2 us cycles
+* (1.45 us copy) gives the settled value, which splits the error into
+* static, settling and hold parts.
 
-.param tper=1u tclk=750n
-.options reltol=1e-4 rshunt=1e12
+.param tper=1u tclk=750n long=0
+.options reltol=1e-4 chgtol=1e-15 rshunt=1e12
 .param lsb=62.5m
-.param r1={0.25*lsb} r2={-0.25*lsb} r3={0.5*lsb} r4={-0.5*lsb}
-.param r5={0.5*lsb+20m} r6={-0.5*lsb-20m}
 
 * supplies and reference
 VDDA vdda 0 {vdd}
@@ -20,22 +25,51 @@ RREF vrefs vrefl 50
 LREF vrefl vref 1n
 XCREF vref 0 cap_cmim w=36.5u l=36.5u
 
-* inputs x = 0.5 LSB + r of each cycle, stepped during the track phase
+* inputs x = 0.5 LSB + r of each cycle, stepped during the track phase; the
+* param long selects the second run's sequence
 .param x0={0.5*lsb}
 VINP inps 0 PWL(0 {0.5+x0/2}
-+ {tclk+50n} {0.5+x0/2} {tclk+51n} {0.5+(x0+r1)/2}
-+ {tper+tclk+50n} {0.5+(x0+r1)/2} {tper+tclk+51n} {0.5+(x0+r2)/2}
-+ {2*tper+tclk+50n} {0.5+(x0+r2)/2} {2*tper+tclk+51n} {0.5+(x0+r3)/2}
-+ {3*tper+tclk+50n} {0.5+(x0+r3)/2} {3*tper+tclk+51n} {0.5+(x0+r4)/2}
-+ {4*tper+tclk+50n} {0.5+(x0+r4)/2} {4*tper+tclk+51n} {0.5+(x0+r5)/2}
-+ {5*tper+tclk+50n} {0.5+(x0+r5)/2} {5*tper+tclk+51n} {0.5+(x0+r6)/2})
++ {0*tper+tclk+50n} {0.5+(x0+((1-long)*(0)+long*(0)))/2} {0*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(+0.5*lsb)))/2}
++ {1*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(+0.5*lsb)))/2} {1*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(-0.5*lsb)))/2}
++ {2*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(-0.5*lsb)))/2} {2*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2}
++ {3*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2} {3*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2}
++ {4*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2} {4*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(+0.25*lsb)))/2}
++ {5*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(+0.25*lsb)))/2} {5*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(-0.25*lsb)))/2}
++ {6*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(-0.25*lsb)))/2} {6*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2}
++ {7*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2} {7*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2}
++ {8*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2} {8*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+(0.5*lsb+12m))))/2}
++ {9*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(+(0.5*lsb+12m))))/2} {9*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-(0.5*lsb+12m))))/2}
++ {10*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(-(0.5*lsb+12m))))/2} {10*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(0)))/2}
++ {11*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(0)))/2} {11*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(0)))/2}
++ {12*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(0)))/2} {12*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2}
++ {13*tper+tclk+50n} {0.5+(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2} {13*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2}
++ {14*tper+tclk+50n} {0.5+(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2} {14*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(0)))/2}
++ {15*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.25*lsb)+long*(0)))/2} {15*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(0)))/2}
++ {16*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.25*lsb)+long*(0)))/2} {16*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(0)))/2}
++ {17*tper+tclk+50n} {0.5+(x0+((1-long)*(-0.5*lsb)+long*(0)))/2} {17*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(0)))/2}
++ {18*tper+tclk+50n} {0.5+(x0+((1-long)*(+0.5*lsb)+long*(0)))/2} {18*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2}
++ {19*tper+tclk+50n} {0.5+(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2} {19*tper+tclk+50n+1n} {0.5+(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2})
 VINN inns 0 PWL(0 {0.5-x0/2}
-+ {tclk+50n} {0.5-x0/2} {tclk+51n} {0.5-(x0+r1)/2}
-+ {tper+tclk+50n} {0.5-(x0+r1)/2} {tper+tclk+51n} {0.5-(x0+r2)/2}
-+ {2*tper+tclk+50n} {0.5-(x0+r2)/2} {2*tper+tclk+51n} {0.5-(x0+r3)/2}
-+ {3*tper+tclk+50n} {0.5-(x0+r3)/2} {3*tper+tclk+51n} {0.5-(x0+r4)/2}
-+ {4*tper+tclk+50n} {0.5-(x0+r4)/2} {4*tper+tclk+51n} {0.5-(x0+r5)/2}
-+ {5*tper+tclk+50n} {0.5-(x0+r5)/2} {5*tper+tclk+51n} {0.5-(x0+r6)/2})
++ {0*tper+tclk+50n} {0.5-(x0+((1-long)*(0)+long*(0)))/2} {0*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(+0.5*lsb)))/2}
++ {1*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(+0.5*lsb)))/2} {1*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(-0.5*lsb)))/2}
++ {2*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(-0.5*lsb)))/2} {2*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2}
++ {3*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2} {3*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2}
++ {4*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2} {4*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(+0.25*lsb)))/2}
++ {5*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(+0.25*lsb)))/2} {5*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(-0.25*lsb)))/2}
++ {6*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(-0.25*lsb)))/2} {6*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2}
++ {7*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+0.5*lsb)))/2} {7*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2}
++ {8*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-0.5*lsb)))/2} {8*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+(0.5*lsb+12m))))/2}
++ {9*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(+(0.5*lsb+12m))))/2} {9*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-(0.5*lsb+12m))))/2}
++ {10*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(-(0.5*lsb+12m))))/2} {10*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(0)))/2}
++ {11*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(0)))/2} {11*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(0)))/2}
++ {12*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(0)))/2} {12*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2}
++ {13*tper+tclk+50n} {0.5-(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2} {13*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2}
++ {14*tper+tclk+50n} {0.5-(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2} {14*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(0)))/2}
++ {15*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.25*lsb)+long*(0)))/2} {15*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(0)))/2}
++ {16*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.25*lsb)+long*(0)))/2} {16*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(0)))/2}
++ {17*tper+tclk+50n} {0.5-(x0+((1-long)*(-0.5*lsb)+long*(0)))/2} {17*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(0)))/2}
++ {18*tper+tclk+50n} {0.5-(x0+((1-long)*(+0.5*lsb)+long*(0)))/2} {18*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2}
++ {19*tper+tclk+50n} {0.5-(x0+((1-long)*(-(0.5*lsb+12m))+long*(0)))/2} {19*tper+tclk+50n+1n} {0.5-(x0+((1-long)*(+(0.5*lsb+12m))+long*(0)))/2})
 RINP inps inp 200
 RINN inns inn 200
 
@@ -57,11 +91,11 @@ XRST rst rstp vdda 0 sg13g2_inv_1
 XSUM off vdda vdda 0 sg13g2_inv_1
 
 * code 16 with the residue switch: P 100001, N 011111
-Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk vdda 0 ovelta_sampler
+Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda 0 ovelta_sampler
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 + vdda 0 0 0 0 vdda 0 vdda vdda vdda vdda vdda conv vref vdda 0 ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 0 ovelta_cdac
-Xfir tp tn vgp vgn outp outn ts rst off off off wr wr off vdda 0 ovelta_fir
+Xfir tp tn vgp vgn outp outn ts rst off off off wr wr off son vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota
 Xbias ibn vcm vdda 0 ovelta_bias
 * the comparator's input load on the top nodes
@@ -70,106 +104,399 @@ Xcmp tp tn off cmpp cmpn valid vdda 0 ovelta_comp
 .control
 set num_threads=1
 save v(xfir.c1p) v(xfir.c1n) v(xfir.c2ap) v(xfir.c2an)
-let lsb = 62.5m
-let r = vector(7)
-let r[1] = 0.25*lsb
-let r[2] = -0.25*lsb
-let r[3] = 0.5*lsb
-let r[4] = -0.5*lsb
-let r[5] = 0.5*lsb + 20m
-let r[6] = -0.5*lsb - 20m
-let gain = 8
-
-* normal timing
-tran 0.5n 7u 0 2n uic
+* normal timing, 21 cycles: 9 warm-up, then 12 measured
+tran 0.5n 21u 0 2n uic
 let d1 = v(xfir.c1p) - v(xfir.c1n)
 let d2 = v(xfir.c2ap) - v(xfir.c2an)
 let err = 0
 let hold = 0
-let err_offset = 0
-foreach j 1 2 3 4 5 6
-  let t_end = $j*1u + 749n
-  let t_held = ($j+1)*1u - 2n
-  meas tran e1_$j find d1 at=$&t_end
-  meas tran e2_$j find d2 at=$&t_end
-  meas tran h1_$j find d1 at=$&t_held
-  meas tran h2_$j find d2 at=$&t_held
-  let want = gain*r[$j]
-  let eh1 = abs(h1_$j - want)/abs(want)*100
-  let eh2 = abs(h2_$j - want)/abs(want)*100
-  let ehold1 = abs(h1_$j - e1_$j)/abs(want)*100
-  let ehold2 = abs(h2_$j - e2_$j)/abs(want)*100
-  let held1 = h1_$j
-  let held2 = h2_$j
-  echo "residue $j: wanted $&want V, held C1 $&held1 V, C2 $&held2 V"
-  if $j < 5
-    if eh1 > err
-      let err = eh1
-    end
-    if eh2 > err
-      let err = eh2
-    end
-    if ehold1 > hold
-      let hold = ehold1
-    end
-    if ehold2 > hold
-      let hold = ehold2
-    end
-  else
-    if eh1 > err_offset
-      let err_offset = eh1
-    end
-    if eh2 > err_offset
-      let err_offset = eh2
-    end
-  end
+let want = 8*0.015625
+meas tran e1_pq1 find d1 at=9.749u
+meas tran e2_pq1 find d2 at=9.749u
+meas tran h1_pq1 find d1 at=9.998u
+meas tran h2_pq1 find d2 at=9.998u
+let gain_c1_pq1 = h1_pq1/want
+let gain_c2_pq1 = h2_pq1/want
+let t1 = abs(h1_pq1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
 end
-* keep the first run's results across the second run's plot
-set err_s = "$&err"
-set hold_s = "$&hold"
-set offset_s = "$&err_offset"
-set end1 = "$&e1_1"
-set end2 = "$&e1_2"
-set end3 = "$&e1_3"
-set end4 = "$&e1_4"
+let t1 = abs(h2_pq1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_pq1 - e1_pq1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_pq1 - e2_pq1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_pq1 = $&gain_c1_pq1"
+echo "gain_c2_pq1 = $&gain_c2_pq1"
+set s_e1_pq1 = "$&e1_pq1"
+let want = 8*-0.015625
+meas tran e1_mq1 find d1 at=10.749u
+meas tran e2_mq1 find d2 at=10.749u
+meas tran h1_mq1 find d1 at=10.998u
+meas tran h2_mq1 find d2 at=10.998u
+let gain_c1_mq1 = h1_mq1/want
+let gain_c2_mq1 = h2_mq1/want
+let t1 = abs(h1_mq1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mq1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mq1 - e1_mq1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mq1 - e2_mq1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mq1 = $&gain_c1_mq1"
+echo "gain_c2_mq1 = $&gain_c2_mq1"
+set s_e1_mq1 = "$&e1_mq1"
+let want = 8*0.03125
+meas tran e1_ph1 find d1 at=11.749u
+meas tran e2_ph1 find d2 at=11.749u
+meas tran h1_ph1 find d1 at=11.998u
+meas tran h2_ph1 find d2 at=11.998u
+let gain_c1_ph1 = h1_ph1/want
+let gain_c2_ph1 = h2_ph1/want
+let t1 = abs(h1_ph1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_ph1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_ph1 - e1_ph1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_ph1 - e2_ph1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_ph1 = $&gain_c1_ph1"
+echo "gain_c2_ph1 = $&gain_c2_ph1"
+set s_e1_ph1 = "$&e1_ph1"
+let want = 8*-0.03125
+meas tran e1_mh1 find d1 at=12.749u
+meas tran e2_mh1 find d2 at=12.749u
+meas tran h1_mh1 find d1 at=12.998u
+meas tran h2_mh1 find d2 at=12.998u
+let gain_c1_mh1 = h1_mh1/want
+let gain_c2_mh1 = h2_mh1/want
+let t1 = abs(h1_mh1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mh1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mh1 - e1_mh1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mh1 - e2_mh1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mh1 = $&gain_c1_mh1"
+echo "gain_c2_mh1 = $&gain_c2_mh1"
+set s_e1_mh1 = "$&e1_mh1"
+let want = 8*0.04325
+meas tran e1_px1 find d1 at=13.749u
+meas tran e2_px1 find d2 at=13.749u
+meas tran h1_px1 find d1 at=13.998u
+meas tran h2_px1 find d2 at=13.998u
+let gain_c1_px1 = h1_px1/want
+let gain_c2_px1 = h2_px1/want
+let t1 = abs(h1_px1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_px1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_px1 - e1_px1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_px1 - e2_px1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_px1 = $&gain_c1_px1"
+echo "gain_c2_px1 = $&gain_c2_px1"
+set s_e1_px1 = "$&e1_px1"
+let want = 8*-0.04325
+meas tran e1_mx1 find d1 at=14.749u
+meas tran e2_mx1 find d2 at=14.749u
+meas tran h1_mx1 find d1 at=14.998u
+meas tran h2_mx1 find d2 at=14.998u
+let gain_c1_mx1 = h1_mx1/want
+let gain_c2_mx1 = h2_mx1/want
+let t1 = abs(h1_mx1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mx1 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mx1 - e1_mx1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mx1 - e2_mx1)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mx1 = $&gain_c1_mx1"
+echo "gain_c2_mx1 = $&gain_c2_mx1"
+set s_e1_mx1 = "$&e1_mx1"
+let want = 8*-0.015625
+meas tran e1_mq2 find d1 at=15.749u
+meas tran e2_mq2 find d2 at=15.749u
+meas tran h1_mq2 find d1 at=15.998u
+meas tran h2_mq2 find d2 at=15.998u
+let gain_c1_mq2 = h1_mq2/want
+let gain_c2_mq2 = h2_mq2/want
+let t1 = abs(h1_mq2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mq2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mq2 - e1_mq2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mq2 - e2_mq2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mq2 = $&gain_c1_mq2"
+echo "gain_c2_mq2 = $&gain_c2_mq2"
+set s_e1_mq2 = "$&e1_mq2"
+let want = 8*0.015625
+meas tran e1_pq2 find d1 at=16.749u
+meas tran e2_pq2 find d2 at=16.749u
+meas tran h1_pq2 find d1 at=16.998u
+meas tran h2_pq2 find d2 at=16.998u
+let gain_c1_pq2 = h1_pq2/want
+let gain_c2_pq2 = h2_pq2/want
+let t1 = abs(h1_pq2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_pq2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_pq2 - e1_pq2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_pq2 - e2_pq2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_pq2 = $&gain_c1_pq2"
+echo "gain_c2_pq2 = $&gain_c2_pq2"
+set s_e1_pq2 = "$&e1_pq2"
+let want = 8*-0.03125
+meas tran e1_mh2 find d1 at=17.749u
+meas tran e2_mh2 find d2 at=17.749u
+meas tran h1_mh2 find d1 at=17.998u
+meas tran h2_mh2 find d2 at=17.998u
+let gain_c1_mh2 = h1_mh2/want
+let gain_c2_mh2 = h2_mh2/want
+let t1 = abs(h1_mh2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mh2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mh2 - e1_mh2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mh2 - e2_mh2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mh2 = $&gain_c1_mh2"
+echo "gain_c2_mh2 = $&gain_c2_mh2"
+set s_e1_mh2 = "$&e1_mh2"
+let want = 8*0.03125
+meas tran e1_ph2 find d1 at=18.749u
+meas tran e2_ph2 find d2 at=18.749u
+meas tran h1_ph2 find d1 at=18.998u
+meas tran h2_ph2 find d2 at=18.998u
+let gain_c1_ph2 = h1_ph2/want
+let gain_c2_ph2 = h2_ph2/want
+let t1 = abs(h1_ph2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_ph2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_ph2 - e1_ph2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_ph2 - e2_ph2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_ph2 = $&gain_c1_ph2"
+echo "gain_c2_ph2 = $&gain_c2_ph2"
+set s_e1_ph2 = "$&e1_ph2"
+let want = 8*-0.04325
+meas tran e1_mx2 find d1 at=19.749u
+meas tran e2_mx2 find d2 at=19.749u
+meas tran h1_mx2 find d1 at=19.998u
+meas tran h2_mx2 find d2 at=19.998u
+let gain_c1_mx2 = h1_mx2/want
+let gain_c2_mx2 = h2_mx2/want
+let t1 = abs(h1_mx2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_mx2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_mx2 - e1_mx2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_mx2 - e2_mx2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_mx2 = $&gain_c1_mx2"
+echo "gain_c2_mx2 = $&gain_c2_mx2"
+set s_e1_mx2 = "$&e1_mx2"
+let want = 8*0.04325
+meas tran e1_px2 find d1 at=20.749u
+meas tran e2_px2 find d2 at=20.749u
+meas tran h1_px2 find d1 at=20.998u
+meas tran h2_px2 find d2 at=20.998u
+let gain_c1_px2 = h1_px2/want
+let gain_c2_px2 = h2_px2/want
+let t1 = abs(h1_px2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h2_px2 - want)/abs(want)*100
+if t1 > err
+  let err = t1
+end
+let t1 = abs(h1_px2 - e1_px2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+let t1 = abs(h2_px2 - e2_px2)/abs(want)*100
+if t1 > hold
+  let hold = t1
+end
+echo "gain_c1_px2 = $&gain_c1_px2"
+echo "gain_c2_px2 = $&gain_c2_px2"
+set s_e1_px2 = "$&e1_px2"
+set s_err = "$&err"
+set s_hold = "$&hold"
 
-* long copy for the settled value
-alterparam tper=3u
-alterparam tclk=2.75u
+* long copy (2 us cycles, 1.45 us copy) for the settled value
+alterparam long=1
+alterparam tper=2u
+alterparam tclk=1.75u
 reset
-tran 0.5n 15u 0 2n uic
+tran 0.5n 22u 0 2n uic
 let d1 = v(xfir.c1p) - v(xfir.c1n)
-let lsb = 62.5m
-let r = vector(5)
-let r[1] = 0.25*lsb
-let r[2] = -0.25*lsb
-let r[3] = 0.5*lsb
-let r[4] = -0.5*lsb
-let end_norm = vector(5)
-let end_norm[1] = $end1
-let end_norm[2] = $end2
-let end_norm[3] = $end3
-let end_norm[4] = $end4
-let gain = 8
 let static = 0
 let settle = 0
-foreach j 1 2 3 4
-  let t_end = $j*3u + 2.749u
-  meas tran s1_$j find d1 at=$&t_end
-  let want = gain*r[$j]
-  let es = abs(s1_$j - want)/abs(want)*100
-  let et = abs(end_norm[$j] - s1_$j)/abs(want)*100
-  if es > static
-    let static = es
-  end
-  if et > settle
-    let settle = et
-  end
+let want = 8*0.015625
+meas tran s1_pq1 find d1 at=11.749u
+let t1 = abs(s1_pq1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
 end
-echo "err_pct = $err_s"
+let t1 = abs($s_e1_pq1 - s1_pq1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+let want = 8*-0.015625
+meas tran s1_mq1 find d1 at=13.749u
+let t1 = abs(s1_mq1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
+end
+let t1 = abs($s_e1_mq1 - s1_mq1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+let want = 8*0.03125
+meas tran s1_ph1 find d1 at=15.749u
+let t1 = abs(s1_ph1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
+end
+let t1 = abs($s_e1_ph1 - s1_ph1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+let want = 8*-0.03125
+meas tran s1_mh1 find d1 at=17.749u
+let t1 = abs(s1_mh1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
+end
+let t1 = abs($s_e1_mh1 - s1_mh1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+let want = 8*0.04325
+meas tran s1_px1 find d1 at=19.749u
+let t1 = abs(s1_px1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
+end
+let t1 = abs($s_e1_px1 - s1_px1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+let want = 8*-0.04325
+meas tran s1_mx1 find d1 at=21.749u
+let t1 = abs(s1_mx1 - want)/abs(want)*100
+if t1 > static
+  let static = t1
+end
+let t1 = abs($s_e1_mx1 - s1_mx1)/abs(want)*100
+if t1 > settle
+  let settle = t1
+end
+echo "err_pct = $s_err"
 echo "static_pct = $&static"
 echo "settle_pct = $&settle"
-echo "hold_pct = $hold_s"
-echo "err_offset_pct = $offset_s"
+echo "hold_pct = $s_hold"
 .endc
 .end

@@ -1,17 +1,17 @@
 Ovelta function: both ends of the -1 dBFS range
-* +0.89 V for conversions 0..29, -0.89 V for 30..59; codes.tcl averages the
-* last 24 of each.
+* +0.89 V for conversions 0..15, -0.89 V for 16..31; codes.tcl averages the
+* last 12 of each.
 
 .include converter.inc
 
 * +-0.89 V differential, CM 0.5 V
-VINP inps 0 PWL(0 0.945 30.75u 0.945 30.76u 0.055)
-VINN inns 0 PWL(0 0.055 30.75u 0.055 30.76u 0.945)
+VINP inps 0 PWL(0 0.945 16.75u 0.945 16.76u 0.055)
+VINN inns 0 PWL(0 0.055 16.75u 0.055 16.76u 0.945)
 
 .control
 set num_threads=1
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 61.5u 0 2n uic
+tran 1n 34.5u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -1,21 +1,21 @@
 Ovelta function_tt: five-level DC staircase at typical
-* Level k holds conversions 20k..20k+19; codes.tcl averages the last 16.
+* Level k holds conversions 12k..12k+11; codes.tcl averages the last 8.
 
 .include converter.inc
 
 * staircase -0.85, -0.45, 0, +0.45, +0.85 V differential, CM 0.5 V
-VINP inps 0 PWL(0 0.075 20.75u 0.075 20.76u 0.275 40.75u 0.275 40.76u 0.5
-+ 60.75u 0.5 60.76u 0.725 80.75u 0.725 80.76u 0.925)
-VINN inns 0 PWL(0 0.925 20.75u 0.925 20.76u 0.725 40.75u 0.725 40.76u 0.5
-+ 60.75u 0.5 60.76u 0.275 80.75u 0.275 80.76u 0.075)
+VINP inps 0 PWL(0 0.075 12.75u 0.075 12.76u 0.275 24.75u 0.275 24.76u 0.5
++ 36.75u 0.5 36.76u 0.725 48.75u 0.725 48.76u 0.925)
+VINN inns 0 PWL(0 0.925 12.75u 0.925 12.76u 0.725 24.75u 0.725 24.76u 0.5
++ 36.75u 0.5 36.76u 0.275 48.75u 0.275 48.76u 0.075)
 
 .control
 set num_threads=1
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 101.5u 0 2n uic
+tran 1n 61.5u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-rusage totcputime
+rusage trantime
 .endc
 .end

@@ -47,112 +47,129 @@ XU32 top bot cap_cmim w=4.4u l=4.4u
 XCW top bot cparasitic c=24f
 .ends cdac_load
 
-* C_F, four units
-.subckt feedback_cap top bot
-XU1 top bot cap_cmim w=4.4u l=4.4u
-XU2 top bot cap_cmim w=4.4u l=4.4u
-XU3 top bot cap_cmim w=4.4u l=4.4u
-XU4 top bot cap_cmim w=4.4u l=4.4u
-.ends feedback_cap
 
-* C1, 12.5 units
-.subckt write_cap_1 top bot
-XU1 top bot cap_cmim w=4.4u l=4.4u
-XU2 top bot cap_cmim w=4.4u l=4.4u
-XU3 top bot cap_cmim w=4.4u l=4.4u
-XU4 top bot cap_cmim w=4.4u l=4.4u
-XU5 top bot cap_cmim w=4.4u l=4.4u
-XU6 top bot cap_cmim w=4.4u l=4.4u
-XU7 top bot cap_cmim w=4.4u l=4.4u
-XU8 top bot cap_cmim w=4.4u l=4.4u
-XU9 top bot cap_cmim w=4.4u l=4.4u
-XU10 top bot cap_cmim w=4.4u l=4.4u
-XU11 top bot cap_cmim w=4.4u l=4.4u
-XU12 top bot cap_cmim w=4.4u l=4.4u
-XUH top bot cap_cmim w=4.4u l=2.2u
-.ends write_cap_1
 
-* C2, 6.25 units
-.subckt write_cap_2 top bot
-XU1 top bot cap_cmim w=4.4u l=4.4u
-XU2 top bot cap_cmim w=4.4u l=4.4u
-XU3 top bot cap_cmim w=4.4u l=4.4u
-XU4 top bot cap_cmim w=4.4u l=4.4u
-XU5 top bot cap_cmim w=4.4u l=4.4u
-XU6 top bot cap_cmim w=4.4u l=4.4u
-XUQ top bot cap_cmim w=4.4u l=1.1u
-.ends write_cap_2
 
-* One side of the FIR around the OTA, switch states set by DC gate levels.
-* The huge inductors give the nodes that the switching leaves floating the DC
-* level that the last phase left them at, and are open above a few Hz.
-.subckt fir_side x out top_on reset_on write_on write_off vdda vss
-XCF x out feedback_cap
-XST x top_on top vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCT top vss cdac_load
-XSR out reset_on x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XW1N out write_on w1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW1P out write_off w1 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC1 w1 vss write_cap_1
-XW2N out write_on w2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XW2P out write_off w2 vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XC2 w2 vss write_cap_2
-LDX x out 1e9
-LDT top x 1e9
-LDW1 w1 out 1e9
-LDW2 w2 out 1e9
-.ends fir_side
+* The real FIR cell around the OTA, its switches set by DC control levels
+* for each state; the CDAC top plate (with its wiring) is a bench load on
+* tp/tn. Controls (FIR: ts rst s1 s2a s2b w1 w2a w2b, OTA: rst):
+*   copy:  top switch on, reset off, C1 and C2a written (w1 = w2a = 1)
+*   track: top switch on, reset on, no write (unity reset with the top node)
+*   conv:  top switch off, reset on, no write (unity reset alone)
+* The loop is broken between the FIR's virtual ground node (xp, xn) and the
+* OTA's input (gp, gn).
+* DC levels of the charge-storing nodes (an .ac needs an operating point,
+* and these nodes have no DC path): huge inductors (open above a few Hz)
+* give each the DC level that the switching leaves it at, nothing else
+* (1e12 H: 6e14 Ohm at 100 Hz, so they leave the loop alone)
+* - reset states: each flying level-shift capacitor of the OTA holds the
+*   voltage its copy-phase switches put on it (vcm - vbn, vcm - vbp), by a
+*   VCVS in series with an inductor across it;
+* - copy state: the OTA input gates start where the reset leaves them,
+*   out - (vcm - vbn) and out - (vcm - vbp) (the flying shifts), and the
+*   FIR's virtual grounds at the outputs (the reset shorted them);
+* - copy state: the CMFB node (the PMOS tail gate) starts where its reset
+*   switch left it, on pb (the OTA's reset-type CMFB parks it there while
+*   rst is high); the tie is DC only, the CMFB loop is whole in AC, and the
+*   Blackman run holds the node in AC only.
 
 VDD vdda 0 {vdd}
 
-* copy: top node on the virtual ground, reset open, write caps on
+* copy
 XB_copy ibn_copy vcm_copy vdda 0 ovelta_bias
 VM_copy vdda vdo_copy 0
 VR_copy rst_copy 0 0
 XO_copy gp_copy gn_copy outp_copy outn_copy rst_copy vcm_copy ibn_copy vdo_copy 0 ovelta_ota
-* DC path of the floating CMFB node, reached by its flattened name: the SC
-* refresh holds cmfb at pb when the outputs sit at vcm
-LDC_copy xo_copy.cmfb xo_copy.pb 1e9
+XF_copy tp_copy tn_copy xp_copy xn_copy outp_copy outn_copy vdda rst_copy 0 0 0 vdda vdda 0 son_copy vdda 0 ovelta_fir
+XTP_copy tp_copy 0 cdac_load
+XTN_copy tn_copy 0 cdac_load
 VIP_copy xp_copy gp_copy dc 0 ac {av}
 IIP_copy 0 xp_copy dc 0 ac {ai}
 VIN_copy xn_copy gn_copy dc 0 ac {av*sense}
 IIN_copy 0 xn_copy dc 0 ac {ai*sense}
 ICP_copy 0 outp_copy dc 0 ac {oi}
 ICN_copy 0 outn_copy dc 0 ac {oi}
+* Blackman's open-loop run: a huge capacitor holds the CMFB node in AC only
 CHOLD_copy xo_copy.cmfb vdda {hold}
-XFP_copy xp_copy outp_copy vdda 0 vdda 0 vdda 0 fir_side
-XFN_copy xn_copy outn_copy vdda 0 vdda 0 vdda 0 fir_side
 
-* reset with the top node: write caps off
+* reset with the top node (tracking)
 XB_track ibn_track vcm_track vdda 0 ovelta_bias
 VM_track vdda vdo_track 0
 VR_track rst_track 0 {vdd}
 XO_track gp_track gn_track outp_track outn_track rst_track vcm_track ibn_track vdo_track 0 ovelta_ota
-* DC path of the floating CMFB node, reached by its flattened name: the SC
-* refresh holds cmfb at pb when the outputs sit at vcm
-LDC_track xo_track.cmfb xo_track.pb 1e9
+XF_track tp_track tn_track xp_track xn_track outp_track outn_track vdda rst_track 0 0 0 0 0 0 son_track vdda 0 ovelta_fir
+XTP_track tp_track 0 cdac_load
+XTN_track tn_track 0 cdac_load
 VIP_track xp_track gp_track dc 0 ac {av}
 IIP_track 0 xp_track dc 0 ac {ai}
 VIN_track xn_track gn_track dc 0 ac {av*sense}
 IIN_track 0 xn_track dc 0 ac {ai*sense}
-XFP_track xp_track outp_track vdda vdda 0 vdda vdda 0 fir_side
-XFN_track xn_track outn_track vdda vdda 0 vdda vdda 0 fir_side
 
-* reset alone (conversion): top node detached, write caps off
+* reset alone (conversion): top node detached
 XB_conv ibn_conv vcm_conv vdda 0 ovelta_bias
 VM_conv vdda vdo_conv 0
 VR_conv rst_conv 0 {vdd}
 XO_conv gp_conv gn_conv outp_conv outn_conv rst_conv vcm_conv ibn_conv vdo_conv 0 ovelta_ota
-* DC path of the floating CMFB node, reached by its flattened name: the SC
-* refresh holds cmfb at pb when the outputs sit at vcm
-LDC_conv xo_conv.cmfb xo_conv.pb 1e9
+XF_conv tp_conv tn_conv xp_conv xn_conv outp_conv outn_conv 0 rst_conv 0 0 0 0 0 0 son_conv vdda 0 ovelta_fir
+XTP_conv tp_conv 0 cdac_load
+XTN_conv tn_conv 0 cdac_load
 VIP_conv xp_conv gp_conv dc 0 ac {av}
 IIP_conv 0 xp_conv dc 0 ac {ai}
 VIN_conv xn_conv gn_conv dc 0 ac {av*sense}
 IIN_conv 0 xn_conv dc 0 ac {ai*sense}
-XFP_conv xp_conv outp_conv 0 vdda 0 vdda vdda 0 fir_side
-XFN_conv xn_conv outn_conv 0 vdda 0 vdda vdda 0 fir_side
 
+* charge left on the flying level shifts (reset states)
+EFN_track_p xo_track.fap mfn_track_p vcm_track xo_track.vbn 1
+LFN_track_p mfn_track_p xo_track.fbp 1e12
+EFP_track_p xo_track.fap mfp_track_p vcm_track xo_track.vbp 1
+LFP_track_p mfp_track_p xo_track.fcp 1e12
+EFN_track_n xo_track.fan mfn_track_n vcm_track xo_track.vbn 1
+LFN_track_n mfn_track_n xo_track.fbn 1e12
+EFP_track_n xo_track.fan mfp_track_n vcm_track xo_track.vbp 1
+LFP_track_n mfp_track_n xo_track.fcn 1e12
+EFN_conv_p xo_conv.fap mfn_conv_p vcm_conv xo_conv.vbn 1
+LFN_conv_p mfn_conv_p xo_conv.fbp 1e12
+EFP_conv_p xo_conv.fap mfp_conv_p vcm_conv xo_conv.vbp 1
+LFP_conv_p mfp_conv_p xo_conv.fcp 1e12
+EFN_conv_n xo_conv.fan mfn_conv_n vcm_conv xo_conv.vbn 1
+LFN_conv_n mfn_conv_n xo_conv.fbn 1e12
+EFP_conv_n xo_conv.fan mfp_conv_n vcm_conv xo_conv.vbp 1
+LFP_conv_n mfp_conv_n xo_conv.fcn 1e12
+
+* the FIR's write caps (off in reset) and a detached top node keep the
+* level they were left at
+LWc2b_copy_p xf_copy.c2bp outp_copy 1e12
+LWc2b_copy_n xf_copy.c2bn outn_copy 1e12
+LWc1_track_p xf_track.c1p outp_track 1e12
+LWc2a_track_p xf_track.c2ap outp_track 1e12
+LWc2b_track_p xf_track.c2bp outp_track 1e12
+LWc1_track_n xf_track.c1n outn_track 1e12
+LWc2a_track_n xf_track.c2an outn_track 1e12
+LWc2b_track_n xf_track.c2bn outn_track 1e12
+LWc1_conv_p xf_conv.c1p outp_conv 1e12
+LWc2a_conv_p xf_conv.c2ap outp_conv 1e12
+LWc2b_conv_p xf_conv.c2bp outp_conv 1e12
+LWc1_conv_n xf_conv.c1n outn_conv 1e12
+LWc2a_conv_n xf_conv.c2an outn_conv 1e12
+LWc2b_conv_n xf_conv.c2bn outn_conv 1e12
+LTP_conv tp_conv xp_conv 1e9
+LTN_conv tn_conv xn_conv 1e9
+
+* copy state starts from the levels that the reset leaves
+ENG_copy_p mng_copy_p outp_copy xo_copy.vbn vcm_copy 1
+LNG_copy_p mng_copy_p xo_copy.ngp 1e12
+EPG_copy_p mpg_copy_p outp_copy xo_copy.vbp vcm_copy 1
+LPG_copy_p mpg_copy_p xo_copy.pgp 1e12
+LVG_copy_p xp_copy outp_copy 1e12
+ENG_copy_n mng_copy_n outn_copy xo_copy.vbn vcm_copy 1
+LNG_copy_n mng_copy_n xo_copy.ngn 1e12
+EPG_copy_n mpg_copy_n outn_copy xo_copy.vbp vcm_copy 1
+LPG_copy_n mpg_copy_n xo_copy.pgn 1e12
+LVG_copy_n xn_copy outn_copy 1e12
+LCM_copy xo_copy.cmfb xo_copy.pb 1e12
+* start the Newton solve near the output window (the copy instance has a
+* second, railed solution)
+.nodeset v(outp_copy)=0.45 v(outn_copy)=0.45
 
 .control
 set num_threads=1
@@ -165,6 +182,19 @@ let ocm_v = 0.5*(v(outp_copy)+v(outn_copy))
 echo "i_ota_ua = $&i_ota_ua"
 echo "vcm_v = $&vcm_v"
 echo "ocm_v = $&ocm_v"
+let ngp_v = v(xo_copy.ngp)
+let pgp_v = v(xo_copy.pgp)
+let cmfb_v = v(xo_copy.cmfb)
+let outp_tr = v(outp_track)
+let ngp_tr = v(xo_track.ngp)
+echo "op copy: ngp $&ngp_v pgp $&pgp_v cmfb $&cmfb_v; track: outp $&outp_tr ngp $&ngp_tr"
+* headroom of each stacked device at the reset level (copy instance)
+let h_tail = v(vdda) - v(xo_copy.sp)
+let h_pin = v(xo_copy.sp) - v(xo_copy.pdp)
+let h_pcas = v(xo_copy.pdp) - v(outp_copy)
+let h_ncas = v(outp_copy) - v(xo_copy.ndp)
+let h_nin = v(xo_copy.ndp)
+echo "headroom: tail $&h_tail pin $&h_pin pcas $&h_pcas ncas $&h_ncas nin $&h_nin"
 
 * run differential injection at the virtual grounds
 echo "ota_loop: differential runs"
@@ -199,7 +229,9 @@ ac dec 40 100 10G
 
 * take the loaded OTA gain in copy
 let a_ol = (ac1.v(outp_copy)-ac1.v(outn_copy))/(ac1.v(gp_copy)-ac1.v(gn_copy))
-let a_db = db(a_ol[0])
+* read at 1 kHz: below the open-loop pole, above the hold inductors
+let a_ol_db = db(a_ol)
+meas ac a_db find a_ol_db at=1k
 echo "a_db = $&a_db"
 
 * apply Tian's formula

@@ -7,7 +7,7 @@
 .subckt ovelta inp inn vref clk rst_n dout4 dout3 dout2 dout1 dout0 dvalid vdda vddd vss
 
 * sampling, CDAC and its drivers
-Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk vdda vss ovelta_sampler
+Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda vss ovelta_sampler
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 conv vref vdda vss ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 vss ovelta_cdac
@@ -18,7 +18,7 @@ Xclk en valid clkc ibn vdda vss ovelta_sarclk
 
 * residue copy and FIR taps
 Xota vgp vgn outp outn rst vcm ibn vdda vss ovelta_ota
-Xfir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b vdda vss ovelta_fir
+Xfir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss ovelta_fir
 Xbias ibn vcm vdda vss ovelta_bias
 
 * VREF decoupling, 2 pF MIM

@@ -9,25 +9,27 @@ XBP2 clki clkb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88
 XCW1 clki vss cparasitic c=0.8f
 
 * tail and input pair
-* The inn device is 2% wider on purpose. The first comparison of a cycle can
+* The inn device is 1% wider on purpose. The first comparison of a cycle can
 * see exactly equal top nodes (no tap summed after reset or a skipped copy);
 * the built-in offset, which the loop shapes like any comparator offset,
-* makes that decision resolve at once instead of hanging metastable.
+* makes that decision resolve at once instead of hanging metastable. The pair
+* runs near weak inversion, so 2% gave 1.1 mV at fast and ate the 1 mV test
+* input; 1% gives 0.4 to 0.6 mV.
 XM0 tail clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ tail switch, its gate is most of the clock load
-XM1 dip inp tail vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ current at 0.47 V, ss 0 C, sets speed
-XM2 din inn tail vss sg13_lv_nmos w=3.06u l=0.13u as=1.04p ad=1.04p ps=6.8u pd=6.8u   $ 2% wider: about 0.7 mV of built-in offset
+XM1 dip inp tail vss sg13_lv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ 3.6 um2: 2.9 mV sigma of the pair's VT
+XM2 din inn tail vss sg13_lv_nmos w=6.06u l=0.6u ng=2 as=2.06p ad=1.15p ps=13.48u pd=6.82u   $ 1% wider, two fingers share the drain
 
 * cross-coupled latch
-XM3 xp xn dip vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   $ regeneration gm over node cap
-XM4 xn xp din vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XM5 xp xn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ restores the losing side
-XM6 xn xp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM3 xp xn dip vss sg13_lv_nmos w=0.8u l=0.26u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ 4x area: at 0.4/0.13 the latch gave 2.8 mV sigma
+XM4 xn xp din vss sg13_lv_nmos w=0.8u l=0.26u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM5 xp xn vdda vdda sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ restores the losing side, 4x area too
+XM6 xn xp vdda vdda sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * precharge switches
-XM7 xp clki vdda vdda sg13_lv_pmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u   $ 5 fF in well under 1 ns
-XM8 xn clki vdda vdda sg13_lv_pmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-XM9 dip clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM10 din clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM7 xp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 7 fF in well under 1 ns
+XM8 xn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM9 dip clki vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ follows the wider pair's drains
+XM10 din clki vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * estimate internal wiring
 XCW2 dip vss cparasitic c=0.3f

@@ -1,4 +1,20 @@
-* Ovelta residue OTA
+* Ovelta residue OTA: telescopic current reuse with split AC-coupled gates
+* Each side is one stack: shared PMOS tail, PMOS input, PMOS cascode, output,
+* NMOS cascode, NMOS input. The input gates are coupled from the virtual
+* ground by C_n and C_p, so their levels no longer set the output level and
+* both cascodes fit. Offset storage: while rst is high the FIR shorts vg to
+* out, and the gates are held at out - (vcm - vbn) and out - (vcm - vbp) by
+* flying capacitors charged to those shifts during the copy, so the OTA is
+* in unity feedback through both inputs and the top node settles at the
+* level that balances this side's currents, offset included. In the copy
+* both gates return to their reset levels when vg returns to V_s, so the
+* offset cancels as in the first cut. CMFB: the tail gate sits on pb while
+* rst is high; in the copy two sensing capacitors hold the output common
+* mode at its reset level.
+* Headroom (V_DS or V_SD, slow / ff 85 C 1.08 V, at the reset level from
+* ota_loop; the output swings about +-0.2 V across the cascodes) in the
+* comment of each stacked device. Current (whole cell, ota_loop): 2.37 uA
+* slow, 3.89 uA tt, 6.52 uA fast, 5.71 uA at ff 85 C 1.08 V.
 .subckt ovelta_ota vgp vgn outp outn rst vcm ibn vdda vss
 
 * buffer rst: rstb = not rst, rsth = rst
@@ -7,51 +23,75 @@ XI1P rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XI2N rsth rstb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI2P rsth rstb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* tail bias level pb: one ibn mirror into a 1/28 copy of the tail
-XMB pb ibn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMD pb pb vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* bias: 100 nA branches mirrored from ibn (200 nA on 1u/2u)
+XB1 pb ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB2 vbp ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB3 vbpc ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail reference diode, 1/36 of the tail
+XDT pb pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PMOS input gate level: V_SG of the input plus about 0.13 V of tail drop
+XDP vbp vbp vdda vdda sg13_lv_pmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* PMOS cascode gate: V_SG of the cascode plus about 0.26 V (tail and input)
+XDPC vbpc vbpc vdda vdda sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* NMOS branches fed from pb
+XB4 vbn pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XB5 vbnc pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NMOS input replica, 1/18 of one input (same density at 100 nA)
+XDN vbn vbn vss vss sg13_lv_nmos w=0.56u l=1u as=0.19p ad=0.19p ps=1.8u pd=1.8u
+* NMOS cascode gate: V_GS of the cascode plus about 0.15 V
+XDNC vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* PMOS tail, about 6.3 uA at tt, gate driven by the CMFB
-XMT sp cmfb vdda vdda sg13_lv_pmos w=8.4u l=0.5u as=2.856p ad=2.856p ps=17.48u pd=17.48u
+* shared PMOS tail, 3.1 uA at tt (36 times its reference), gate driven by the CMFB
+XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ V_SD 0.12 / 0.16 (common mode only)
 
-* P side inverter: wide PMOS in weak inversion carries most gm
-XPP outp vgp sp sp sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* two NMOS units set the input level, replica in ovelta_bias is seven in series
-XNP1 outp vgp vss vss sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XNP2 outp vgp vss vss sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* P side stack
+XPIp pdp pgp sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
+XPCp outp vbpc pdp vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
+XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
+XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
+* N side stack
+XPIn pdn pgn sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
+XPCn outn vbpc pdn vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
+XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
+XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
 
-* N side inverter
-XPN outn vgn sp sp sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XNN1 outn vgn vss vss sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XNN2 outn vgn vss vss sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* coupling capacitors from the virtual grounds, about 180 fF each
+XCNp vgp ngp cap_cmim w=11u l=11u
+XCPp vgp pgp cap_cmim w=11u l=11u
+XCNn vgn ngn cap_cmim w=11u l=11u
+XCPn vgn pgn cap_cmim w=11u l=11u
 
-* CMFB sensing caps, always across the outputs
+* flying level shifts, about 100 fF each: in the copy plate fa sits on vcm,
+* fb on vbn and fc on vbp; in reset fa is on out, fb on the NMOS gate and fc
+* on the PMOS gate, so both input gates follow out with the stored shift
+XLSp fap fbp cap_cmim w=8.2u l=8.2u
+XLPp fap fcp cap_cmim w=8.2u l=8.2u
+XLSn fan fbn cap_cmim w=8.2u l=8.2u
+XLPn fan fcn cap_cmim w=8.2u l=8.2u
+XFAp fap rsth outp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFCp fap rstb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFBp fbp rsth ngp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFDp fbp rstb vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFEp fcp rsth pgp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFEPp fcp rstb pgp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFFp fcp rstb vbp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFFPp fcp rsth vbp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFAn fan rsth outn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFCn fan rstb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFBn fbn rsth ngn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFDn fbn rstb vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFEn fcn rsth pgn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFEPn fcn rstb pgn vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFFn fcn rstb vbp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFFPn fcn rsth vbp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* CMFB: sensing caps from the outputs to the tail gate; the tail gate sits
+* on pb while rst is high (the flying level shift sets the output level in
+* reset), and in the copy the caps hold the output common mode at that level
 XCCP outp cmfb cap_cmim w=3.2u l=3.2u
 XCCN outn cmfb cap_cmim w=3.2u l=3.2u
-
-* CMFB sampling caps, charged to vcm - pb while rst=1, across the outputs while rst=0
-XCSP sap sbp cap_cmim w=3.2u l=3.2u
-XCSN san sbn cap_cmim w=3.2u l=3.2u
-
-* P side switches
-XT1N sap rstb outp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT1P sap rsth outp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT2N sap rsth vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT2P sap rstb vcm vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT3N sbp rstb cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT3P sbp rsth cmfb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT4N sbp rsth pb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT4P sbp rstb pb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* N side switches
-XT5N san rstb outn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT5P san rsth outn vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT6N san rsth vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT6P san rstb vcm vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT7N sbn rstb cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT7P sbn rsth cmfb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XT8N sbn rsth pb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT8P sbn rstb pb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XTCN cmfb rsth pb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTCP cmfb rstb pb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 XCW1 vgp vss cparasitic c=3f
@@ -60,4 +100,8 @@ XCW3 outp vss cparasitic c=5f
 XCW4 outn vss cparasitic c=5f
 XCW5 cmfb vss cparasitic c=2f
 XCW6 sp vss cparasitic c=3f
+XCW7 ngp vss cparasitic c=2f
+XCW8 ngn vss cparasitic c=2f
+XCW9 pgp vss cparasitic c=2f
+XCW10 pgn vss cparasitic c=2f
 .ends ovelta_ota

@@ -1,14 +1,17 @@
 * Ovelta bottom-plate sampler
 * Transmission gates are sized per unit (n 0.5u, p 1u) so that every group
 * sees the same R_on C, about 2 ns worst case at mid-rail, slow, 1.08 V.
-.subckt ovelta_sampler inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk vdda vss
+.subckt ovelta_sampler inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda vss
 
 * track buffer: trkb to the p gates, trkg to the n gates
 * The gates close a few ns after trk rises and open at once when it falls:
 * at the clock rise the drivers and the write switches must be off before the
-* plates go back to the input.
-XBP0 trkd trk vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* plates go back to the input. The first stage is a NOR with son from the FIR
+* cell, so the gates open only once every sum switch is fully open.
+XBP0 trkx trk vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XBP4 trkd son trkx vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XBN0 trkd trk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XBN4 trkd son vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XBP1 trks trkd vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow rise, about 4 ns at tt
 XBN1 trks trkd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fast fall
 XCD trks vss cap_cmim w=3u l=3u $ 14 fF delay load

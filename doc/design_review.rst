@@ -86,7 +86,10 @@ says so and the item stands in ``signoff/pending``.
    * - 8
      - Top-node leakage near 0 V at the fast corner loses about 1 mV.
      - minor
-     - The top switch is a long NMOS (0.3 um).
+     - None yet. The top switch is a transmission gate of 0.13 um devices
+       (3 um NMOS, 6 um PMOS), chosen for its on-resistance at mid-rail at
+       the slow corner, so its off-state leakage at the fast corner is what
+       the model's leakage parameter must carry.
      - The leakage bench that feeds the model comes with the model (pending).
    * - 9
      - C2 = 6.2 units put the zeros at 7.6 kHz.
@@ -105,36 +108,47 @@ says so and the item stands in ``signoff/pending``.
        vanishes in synthesis, and a reset released 1 ns late after routing
        removes at least 5% of the residue while every row passes.
      - serious
-     - The RTL has no delays. Every ordered edge comes from a distinct event
-       of the comparator loop (clock fall, each valid rise and fall) or from
-       an interlock inside one cell: the sum switches wait for the top-switch
-       gate, the reset and write gates exclude each other, the drivers' enable
-       rises 1.2 to 2 ns late and the sampling gates close 5 to 10 ns late.
-       Open: at the end of conversion the reset release (7th valid rise) and
-       the top-switch closing (7th valid fall) are only the comparator's reset
-       time apart, and no row checks the order after routing.
-     - ``tests/ctrl/tb_ovelta_ctrl.sv`` (event order of the RTL); still open
-       and listed in ``signoff/pending`` (review_edge_order).
+     - The RTL has no delays, and every ordered pair of switch edges is an
+       interlock inside one cell or a signal returned from the cell that
+       holds the earlier switch. In ``ovelta_fir`` the top switch closes
+       for a copy only once the OTA reset is fully open (the logic's ts
+       stays low until the clock rise when a copy is made), a write switch
+       closes only once the reset is fully open, the reset closes only once
+       every write switch is open, and a sum switch closes only once the top
+       switch is open. ``ovelta_fir`` returns son, high while any sum switch
+       is on, and the sampler keeps its gates closed while son is high. The
+       drivers' enable falls at once and the sampling gates close 3 to 7 ns
+       later (delays in the cells).
+     - Bench ``order`` (row switch_order, every corner): the smallest margin
+       of each ordered pair with simultaneous commands and with the sampler
+       commanded 1 ns before the sums; ``tests/ctrl/tb_ovelta_ctrl.sv``
+       checks the event order of the RTL.
    * - 12
      - Comparator and OTA offset widen the residue beyond 0.5 LSB; with 20 mV
        the residue reaches 51 mV and the copy may compress, unshaped, while
        the copy bench stops at 0.5 LSB and the model uses one gain.
      - serious
-     - The copy bench also copies residues of +-(0.5 LSB + 20 mV) and prints
-       err_offset_pct. A limit for the combined offset and the model's measured
-       delta-against-r curve are not set yet.
-     - Bench ``copy`` (err_offset_pct); still open and listed in
-       ``signoff/pending`` (review_offset_range).
+     - The comparator's input pair (6/0.6 um) and latch are sized for an
+       offset sigma of at most 4 mV (2.55 to 2.84 mV over 12 samples at each
+       corner). The copy bench copies residues up to +-(0.5 LSB + 12 mV),
+       12 mV being 3 sigma of that limit, in both orders, and prints the copy
+       gain of each. The OTA's own offset is cancelled by its unity-gain
+       reset. The model's measured delta-against-r curve comes with the model.
+     - Rows comp_offset_sigma (sigma <= 4 mV) and comp_offset (every sample
+       within 12 mV), 12 samples; row copy_error over the whole residue range.
    * - 13
      - A FIR that sums the C2 written in the last cycle instead of two cycles
        ago gives a stable first-order loop whose DC means pass every row,
        while the in-band noise rises to 64.8 dB SNDR.
      - serious
-     - Not built yet: the check of the top-node step at each sum against
-       c1 r[n-1] - c2 r[n-2] from the residues of the two previous cycles.
-       The logic test already fails a swapped C2 half.
-     - ``tests/ctrl/tb_ovelta_ctrl.sv`` (select decode in the RTL); the
-       circuit check is listed in ``signoff/pending`` (review_tap_check).
+     - Bench ``taps`` measures the top-node step at each sum of conversions
+       3 to 9 after reset against c1 r[n-1] - c2 r[n-2], the residues read on
+       the top nodes of the two conversions before, with input levels set so
+       that r[n-1] and r[n-2] differ in sign. The logic test fails a swapped
+       C2 half in the RTL.
+     - Row tap_check (every corner) and its planted fault, a FIR whose C2
+       sum switches take the other half's gates (``tests/faults``);
+       ``tests/ctrl/tb_ovelta_ctrl.sv`` (select decode in the RTL).
    * - 14
      - A constant-gm bias stuck in its zero-current state settles to 98% of
        its leakage at once, so the start-up row passes a dead converter.

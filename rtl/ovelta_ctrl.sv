@@ -136,13 +136,17 @@ module ovelta_ctrl (
     end
 
   // Toggle ping-pong select and register output code
+  // fresh marks a clk rise that loaded dout.
+  logic fresh;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sel       <= 1'b0;
       dout      <= '0;
       end_count <= '0;
+      fresh     <= 1'b0;
     end else if (live) begin
-      sel <= ~sel;
+      sel   <= ~sel;
+      fresh <= done;
       if (done) begin
         dout <= code;
         if ((code == 5'd0) || (code == 5'd31))
@@ -151,6 +155,21 @@ module ovelta_ctrl (
           end_count <= 2'd0;
       end
     end
+
+  // Raise dvalid half a clock after dout
+  // dvalid is the difference of two registers on opposite clk edges: mark
+  // toggles at the clk fall after a clk rise that loaded dout, and seen copies
+  // mark at the next clk rise. So dvalid rises at clk fall, 250 ns after dout
+  // changed, and falls at the clk rise that may change dout again; at each edge
+  // only one of the two registers can change, so dvalid cannot glitch.
+  logic mark, seen;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)     mark <= 1'b0;
+    else if (fresh) mark <= ~seen;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) seen <= 1'b0;
+    else        seen <= mark;
 
   // Mark write caps empty
   // A cap that missed its copy holds either unknown charge (after reset) or
@@ -171,15 +190,19 @@ module ovelta_ctrl (
     end
 
   // Decode outputs
-  // en, ts and the sum switches see clk and rst_n themselves: each reaches
+  // At the end of a conversion with a copy the FIR cell closes the top switch
+  // itself once the OTA reset is fully open, so ts rises there only for a
+  // skipped copy, whose reset stays closed. en, ts and the sum switches see
+  // clk and rst_n themselves: each reaches
   // the gate before the register clear it causes, so a clearing register
   // cannot glitch them, and sel and the marks only change after ~clk has
-  // already closed the sum gates. dvalid is clk over a flag that is steady
-  // at both clk edges; every other output is one register.
+  // already closed the sum gates. dvalid sees rst_n itself for the same
+  // reason: a reset can clear mark and seen together; every other output is
+  // one register.
   assign trk    = ~step[1];
   assign conv   = fall1;
   assign en     = rst_n & live & ~clk & ~step[7];
-  assign ts     = clk | fall7 | ~live | ~rst_n;
+  assign ts     = clk | (fall7 & ~write1) | ~live | ~rst_n;
   assign rst    = ~write1;
   assign s1     = sum_phase & ~empty1;
   assign s2a    = sum_phase & ~sel & ~empty2a;
@@ -187,7 +210,7 @@ module ovelta_ctrl (
   assign w1     = write1;
   assign w2a    = write2a;
   assign w2b    = write2b;
-  assign dvalid = clk & done;
+  assign dvalid = rst_n & (mark ^ seen);
 
   // Pack outputs
   assign out = {trk, conv, dp, dn, en, ts, rst, s1, s2a, s2b, w1, w2a, w2b, dout, dvalid};

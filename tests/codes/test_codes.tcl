@@ -89,6 +89,77 @@ proc write_codes {path codes {vdd 1.2} {runt 0.0}} {
     close $channel
 }
 
+# Write a table with given edge times
+# Cycle k (from 1) changes dout at k us + dout_at, raises dvalid at
+# k us + rise_at and drops it at k us + fall_at, all in seconds; each edge
+# takes 0.2 ns. A list of one value holds for every cycle. The table ends at
+# end, where a pulse may still be high.
+proc write_timed {path codes dout_at rise_at fall_at end {vdd 1.2}} {
+    set dvalid [list [list 0.0 0.0]]
+    set bits {}
+    foreach weight {16 8 4 2 1} {
+        dict set bits $weight [list [list 0.0 0.0]]
+    }
+    set previous 0
+    set index 0
+    foreach code $codes {
+        set base [expr {($index + 1) * 1e-6}]
+        foreach name {dout_at rise_at fall_at} {
+            set list [set $name]
+            set $name.now [lindex $list [expr {[llength $list] == 1 ? 0 : $index}]]
+        }
+        set change [expr {$base + ${dout_at.now}}]
+        set rise [expr {$base + ${rise_at.now}}]
+        set fall [expr {$base + ${fall_at.now}}]
+        lappend dvalid [list $rise 0.0] [list [expr {$rise + 0.2e-9}] $vdd]
+        lappend dvalid [list $fall $vdd] [list [expr {$fall + 0.2e-9}] 0.0]
+        foreach weight {16 8 4 2 1} {
+            set old [expr {($previous & $weight) ? $vdd : 0.0}]
+            set new [expr {($code & $weight) ? $vdd : 0.0}]
+            if {$old != $new} {
+                dict lappend bits $weight [list $change $old] [list [expr {$change + 0.2e-9}] $new]
+            }
+        }
+        set previous $code
+        incr index
+    }
+    set times [list $end]
+    foreach signal [list $dvalid {*}[dict values $bits]] {
+        foreach point $signal {
+            if {[lindex $point 0] < $end} {
+                lappend times [lindex $point 0]
+            }
+        }
+    }
+    set channel [open $path w]
+    puts $channel " time v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)"
+    foreach time [lsort -real -unique $times] {
+        set line [format " %.10e" $time]
+        foreach signal [list $dvalid {*}[dict values $bits]] {
+            append line [format " %.8e" [pwl_at $signal $time]]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+# Read a breakpoint list at a time
+proc pwl_at {points time} {
+    set value [lindex $points 0 1]
+    set before ""
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point t v
+        if {$t <= $time} {
+            set before $point
+            set value $v
+        } elseif {$before ne ""} {
+            lassign $before t0 v0
+            return [expr {$t == $t0 ? $v : $v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+    }
+    return $value
+}
+
 proc near {figures name want {tolerance 1e-6}} {
     if {![dict exists $figures $name]} {
         return 0
@@ -108,6 +179,7 @@ proc expect_failure {name arguments {environment {}}} {
     lassign [run_codes $arguments $environment] status figures output
     check [expr {$status != 0}] "$name: non-zero exit"
     check [expr {![dict exists $figures err_pct]}] "$name: no err_pct printed"
+    check [expr {![dict exists $figures setup_ns] && ![dict exists $figures hold_ns]}] "$name: no setup_ns or hold_ns printed"
     check [expr {[string trim $output] ne ""}] "$name: a message"
 }
 
@@ -182,6 +254,73 @@ expect_pass "runts ignored" [list --file $path --levels 0.28125,-0.34375 --cycle
     level0_mean_code 20 level1_mean_code 10 err_pct 0
 }
 
+# Time dout against dvalid
+# late.dat holds the codes of known.dat with dout changing at each clock rise
+# (k us), dvalid rising at the clock fall 250 ns later and falling at the next
+# clock rise; its last pulse is still high at the end of the file. Setup is
+# 250 ns, hold 750 ns, and the levels read as in known.dat.
+puts "dvalid half a clock after dout"
+set late [file join $cases late.dat]
+expect_pass "dvalid late" [list --file $late --levels -0.5,0.25 --cycles 3 --skip 1] {} {
+    level0_mean_code 8 level1_mean_code 19.5 err_pct 1.5625 setup_ns 250 hold_ns 750
+}
+
+# known.dat moves dout and dvalid on one edge, so both cross at once.
+expect_pass "dvalid with dout" [list --file $known --levels -0.5,0.25 --cycles 3 --skip 1] {} {
+    err_pct 1.5625 setup_ns 0
+}
+
+# Catch swapped edges
+# dout changing 0.4 ns after dvalid crossed must read as negative setup, not
+# as the 1 us since the change of the cycle before.
+puts "dout after dvalid"
+set path [file join $scratch swapped_edges.dat]
+write_timed $path {20 10 20 10} 0.4e-9 0.0 250e-9 4.5e-6
+expect_pass "dout 0.4 ns late" [list --file $path --levels 0.28125,-0.34375 --cycles 2 --skip 0] {} {
+    level0_mean_code 15 setup_ns -0.4
+}
+set path [file join $scratch swapped_edges_late.dat]
+write_timed $path {20 10 20 10} 250.4e-9 250e-9 1e-6 4.5e-6
+expect_pass "dout 0.4 ns after a late dvalid" [list --file $path --levels 0.28125,-0.34375 --cycles 2 --skip 0] {} {
+    setup_ns -0.4
+}
+
+# Pick the shortest setup and hold in both orders
+# A pulse that rises 125 ns after its code has half the setup of the others;
+# one that rises 600 ns after its code leaves 400 ns of hold.
+puts "shortest setup and hold in both orders"
+foreach {name rises setup hold} {
+    "short setup first" {125e-9 250e-9 250e-9 250e-9} 125 750
+    "short setup last" {250e-9 250e-9 250e-9 125e-9} 125 750
+    "short hold first" {600e-9 250e-9 250e-9 250e-9} 250 400
+    "short hold last" {250e-9 250e-9 600e-9 250e-9} 250 400
+} {
+    set path [file join $scratch timing.dat]
+    write_timed $path {20 10 20 10} 0.0 $rises 1e-6 4.9e-6
+    expect_pass $name [list --file $path --levels 0.28125,-0.34375 --cycles 2 --skip 0] {} [list \
+        setup_ns $setup hold_ns $hold]
+}
+
+# Count a pulse still high at the end
+puts "pulse still high at the end of the file"
+set path [file join $scratch open_end.dat]
+write_timed $path {20 20 10 10} 0.0 250e-9 1e-6 4.26e-6
+expect_pass "last pulse open" [list --file $path --levels 0.28125,-0.34375 --cycles 2 --skip 0] {} {
+    level1_mean_code 10 err_pct 0 setup_ns 250
+}
+expect_failure "a pulse short of the count" [list --file $path --levels 0.28125,-0.34375 --cycles 3 --skip 0]
+
+# Report a setup that cannot be measured
+# With one code throughout, dout never moves: the levels are still read,
+# setup and hold are not printed.
+puts "no dout transition"
+set path [file join $scratch still.dat]
+write_timed $path {0 0 0} 0.0 250e-9 1e-6 3.5e-6
+lassign [run_codes [list --file $path --levels -0.96875 --cycles 3 --skip 0]] status figures output
+check [expr {$status == 0 && [near $figures err_pct 0]}] "still code: levels read\n$output"
+check [expr {![dict exists $figures setup_ns] && ![dict exists $figures hold_ns]}] "still code: no setup_ns or hold_ns\n$output"
+check [string match "*setup_ns not measured*" $output] "still code: says that setup is not measured\n$output"
+
 # Reject bad inputs
 puts "failure cases"
 set good [list --levels -0.5,0.25 --cycles 3 --skip 1]
@@ -191,6 +330,7 @@ expect_failure "header only" [list --file [file join $cases header_only.dat] {*}
 expect_failure "garbled number" [list --file [file join $cases garbled.dat] {*}$good]
 expect_failure "short row" [list --file [file join $cases short_row.dat] {*}$good]
 expect_failure "bit between levels" [list --file [file join $cases forbidden.dat] {*}$good]
+expect_failure "garbled late table" [list --file [file join $cases late_garbled.dat] {*}$good]
 expect_failure "too few pulses" [list --file $known --levels -0.5,0.25 --cycles 4 --skip 1]
 set path [file join $scratch swapped.dat]
 set channel [open $known r]

@@ -131,7 +131,7 @@ module tb_ovelta_ctrl;
   // compared with the logic 0.2 ns after each event. The empty marks of C1,
   // C2a and C2b decide which sum switches close at clk fall.
   logic       e_trk, e_conv, e_en, e_ts, e_rst, e_s1, e_s2a, e_s2b;
-  logic       e_w1, e_w2a, e_w2b, e_dvalid, e_sel, e_live, e_done;
+  logic       e_w1, e_w2a, e_w2b, e_dvalid, e_sel, e_live, e_done, e_fresh;
   logic       e_empty1, e_empty2a, e_empty2b;
   logic [5:0] e_dp, e_dn;
   logic [4:0] e_dout, e_code;
@@ -158,7 +158,7 @@ module tb_ovelta_ctrl;
   task automatic reset_reference;
     e_trk = 1; e_ts = 1; e_rst = 1;
     e_conv = 0; e_en = 0; e_s1 = 0; e_s2a = 0; e_s2b = 0;
-    e_w1 = 0; e_w2a = 0; e_w2b = 0; e_dvalid = 0; e_dout = 0;
+    e_w1 = 0; e_w2a = 0; e_w2b = 0; e_dvalid = 0; e_fresh = 0; e_dout = 0;
     e_dp = 0; e_dn = 0; e_sel = 0; e_live = 0; e_done = 0; e_code = 0;
     e_empty1 = 1; e_empty2a = 1; e_empty2b = 1;
     e_k = 0; e_history = 0; e_skip = 0;
@@ -181,7 +181,7 @@ module tb_ovelta_ctrl;
   always @(negedge clk) if (rst_n) begin
     #0.2;
     e_live = 1; e_k = 0; e_done = 0; e_skip = 0;
-    e_ts = 0; e_en = 1; e_dvalid = 0;
+    e_ts = 0; e_en = 1; e_dvalid = e_fresh;
     e_s1 = ~e_empty1;
     e_s2a = ~e_sel & ~e_empty2a;
     e_s2b = e_sel & ~e_empty2b;
@@ -198,9 +198,10 @@ module tb_ovelta_ctrl;
     e_conv = 0; e_dp = 0; e_dn = 0; e_en = 0;
     e_s1 = 0; e_s2a = 0; e_s2b = 0; e_ts = 1;
     if (e_live) e_sel = ~e_sel;
+    e_dvalid = 0;
+    e_fresh = e_done;
     if (e_done) begin
       e_dout = e_code;
-      e_dvalid = 1;
       e_history = is_end(e_code) ? ((e_history < 2) ? e_history + 1 : 2) : 0;
     end
     compare("clk rise");
@@ -247,7 +248,7 @@ module tb_ovelta_ctrl;
       // Ignore pulses before the first clk fall after reset and with clk high
     end else begin
       if (e_k >= 1) e_conv = 1;
-      if (e_k >= 7) e_ts = 1;
+      if (e_k >= 7 && e_skip) e_ts = 1;
     end
     compare(pick(high, "valid fall with clk high", $sformatf("valid fall k = %0d", e_k)));
   end
@@ -284,6 +285,39 @@ module tb_ovelta_ctrl;
 
   always @(posedge en) if (checking) begin
     check(clk === 1'b0 && $realtime == t_clk_fall, "en rises only at clk fall");
+  end
+
+  // Check dvalid timing against dout
+  // dout changes only at clk rise; dvalid rises only at clk fall with dout
+  // steady for 250 ns, and falls at the next clk rise or under reset, never in
+  // the time step in which it rose. Setup runs from the last dout change to a
+  // dvalid rise, hold from a dvalid rise to the next dout change.
+  realtime t_dout = 0.0;
+  realtime t_dvalid_rise = -1.0;
+  realtime setup_min = 1.0e9;
+  realtime hold_min = 1.0e9;
+  integer  dvalid_pulses = 0;
+
+  always @(dout) begin
+    if (checking && rst_n === 1'b1) begin
+      check(clk === 1'b1 && $realtime == t_clk_rise, "dout changes only at clk rise");
+      if (t_dvalid_rise >= 0.0 && $realtime - t_dvalid_rise < hold_min) hold_min = $realtime - t_dvalid_rise;
+    end
+    t_dout = $realtime;
+  end
+
+  always @(posedge dvalid) if (checking) begin
+    t_dvalid_rise = $realtime;
+    dvalid_pulses++;
+    if ($realtime - t_dout < setup_min) setup_min = $realtime - t_dout;
+    check(clk === 1'b0 && $realtime == t_clk_fall, "dvalid rises only at clk fall");
+    check($realtime - t_dout >= 250.0, $sformatf("dout steady 250 ns before dvalid rises, got %0.2f ns",
+                                                 $realtime - t_dout));
+  end
+
+  always @(negedge dvalid) if (checking) begin
+    check($realtime > t_dvalid_rise, "dvalid pulse has a width");
+    check(rst_n === 1'b0 || (clk === 1'b1 && $realtime == t_clk_rise), "dvalid falls only at clk rise or under reset");
   end
 
   // Check phase order
@@ -323,7 +357,7 @@ module tb_ovelta_ctrl;
   end
 
   always @(posedge ts) if (rst_n && !clk) begin
-    #0.1 check(rst ? e_skip : (t_rst_fall < t_ts_rise), "OTA reset released before the top switch closes at EOC");
+    #0.1 check(rst && e_skip, "ts rises at EOC only for a skipped copy, with the OTA reset on");
   end
 
   // Record sums and copies per cycle
@@ -349,9 +383,27 @@ module tb_ovelta_ctrl;
   integer cycle = 0;
   integer end_run = 0;
 
+  // Expected dvalid pulse at the next clk fall
+  logic       want_pulse = 1'b0;
+  logic [4:0] want_pulse_code = '0;
+  integer     pulses_expected = 0;
+
   task automatic reset_cycle_view;
     c_full1 = 0; c_full2a = 0; c_full2b = 0; c_half = 0;
     end_run = 0;
+    want_pulse = 0;
+  endtask
+
+  // Check dvalid after clk fall
+  // Only a complete conversion raises dvalid, with its own code on dout.
+  task automatic check_pulse;
+    check(dvalid === want_pulse, $sformatf("cycle %0d: dvalid %b after clk fall, want %b", cycle, dvalid, want_pulse));
+    if (want_pulse) begin
+      pulses_expected++;
+      check(dout === want_pulse_code, $sformatf("cycle %0d: code %0d under dvalid, want %0d", cycle, dout,
+                                                want_pulse_code));
+    end
+    want_pulse = 0;
   endtask
 
   function automatic string sum_name(input logic a, input logic b, input logic c);
@@ -363,16 +415,17 @@ module tb_ovelta_ctrl;
   endfunction
 
   // Run one conversion cycle
-  // Each cycle starts with clk high (250 ns track, 750 ns conversion and copy)
-  // and checks the code, the caps in the sum, the copy and the overload rule
-  // at clk rise.
+  // Each cycle starts with clk high (250 ns track, 750 ns conversion and copy).
+  // It checks the previous cycle's dvalid pulse just after clk fall, and the
+  // code, the caps in the sum, the copy and the overload rule at clk rise.
   task automatic run_cycle(input real level, input logic expect_done);
     integer want_code;
     logic   want_skip, want_copy, want_sum2a, want_sum2b;
     vin = level;
     clear_records();
     #250 clock_fall();
-    #750 clock_rise();
+    #0.3 check_pulse();
+    #749.7 clock_rise();
     #0.3;
     cycle++;
     want_code = (level < 0.0) ? 0 : (level >= 31.0) ? 31 : $rtoi(level);
@@ -380,12 +433,12 @@ module tb_ovelta_ctrl;
     if (expect_done) begin
       want_skip = is_end(want_code[4:0]) && end_run >= 2;
       end_run = is_end(want_code[4:0]) ? end_run + 1 : 0;
-      check(dvalid === 1'b1, $sformatf("cycle %0d: dvalid at clk rise", cycle));
       check(dout === want_code[4:0], $sformatf("cycle %0d: input %0.3f LSB gives code %0d, got %0d",
                                                 cycle, level, want_code, dout));
-    end else begin
-      check(dvalid === 1'b0, $sformatf("cycle %0d: no dvalid without a complete conversion", cycle));
     end
+    check(dvalid === 1'b0, $sformatf("cycle %0d: dvalid low at clk rise", cycle));
+    want_pulse = expect_done;
+    want_pulse_code = want_code[4:0];
     want_copy  = expect_done && !want_skip;
     want_sum2a = !c_half && c_full2a;
     want_sum2b = c_half && c_full2b;
@@ -520,7 +573,8 @@ module tb_ovelta_ctrl;
     vin = 27.5;
     clear_records();
     #250 clock_fall();
-    #60 rst_n = 1'b0;
+    #0.3 check_pulse();
+    #59.7 rst_n = 1'b0;
     #0.3;
     check(out === 29'b1_0_000000_000000_0_1_1_000_000_00000_0, "reset outputs in the middle of a conversion");
     #100 rst_n = 1'b1;
@@ -530,6 +584,7 @@ module tb_ovelta_ctrl;
     extra_pulses = 0;
     #0.3;
     check(dvalid === 1'b0 && en === 1'b0, "no dvalid and no comparator clock at the first clk rise after reset");
+    want_pulse = 0;
     check(!r_write1 && !r_write2a && !r_write2b && !r_release, "no copy in the cycle cut by reset");
     reset_cycle_view();
     cycle++;
@@ -538,7 +593,13 @@ module tb_ovelta_ctrl;
     run_cycle(5.5, 1);
     $display("reset in conversion done");
 
-    #250;
+    // Check the last pulse and the timing over the run
+    #250 clock_fall();
+    #0.3 check_pulse();
+    check(dvalid_pulses == pulses_expected, $sformatf("%0d dvalid pulses for %0d complete conversions",
+                                                      dvalid_pulses, pulses_expected));
+    check(setup_min >= 250.0 && hold_min >= 750.0, "dvalid setup at least 250 ns and hold at least 750 ns");
+    $display("%0d dvalid pulses, setup at least %0.2f ns, hold at least %0.2f ns", dvalid_pulses, setup_min, hold_min);
     $display("%0d passed, %0d failed", passed, failed);
     // Return a non-zero status on any failure (Icarus system task)
     if (failed != 0) $finish_and_return(1);

@@ -1,0 +1,402 @@
+# Tests of the tap check
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file join $root benches taps.tcl]
+set cases [file join $root tests cases taps]
+set tclsh [info nameofexecutable]
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary taps_test_[pid]]
+file mkdir $scratch
+
+set passed 0
+set failed 0
+set c2 0.99475
+set c1 [expr {2.0 * $c2}]
+
+proc check {ok name} {
+    global passed failed
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL: $name"
+    }
+}
+
+# Run the script with a given environment
+# An entry of the environment list with value "-" unsets that variable.
+proc run_taps {arguments {environment {}}} {
+    global env script tclsh
+    set saved [array get env]
+    set env(SIGNOFF_VDD) 1.2
+    unset -nocomplain env(SIGNOFF_DIR)
+    foreach {name value} $environment {
+        if {$value eq "-"} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    set status 0
+    if {[catch {exec $tclsh $script {*}$arguments 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
+    }
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    dict for {name value} $saved {
+        set env($name) $value
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output]
+}
+
+# Write a converter waveform
+# Conversion k samples at (k + 0.25) us. Its dictionary gives the track
+# level, the step of its sum, its residue, the sums made (s1, half a or b or
+# none) and the held deltas d1 and d2 at its sampling edge; d2 sits on the
+# summed half and the other half holds 0.3 V. Kickbacks of 5 mV follow the
+# first and last comparator clocks, the drivers move the top nodes after the
+# sum, and the top nodes go to the next track level after the residue, so
+# only the right instants read the right values. Levels in volts.
+proc write_taps {path conversions {vdd 1.2}} {
+    set points {}
+    set count [llength $conversions]
+    set next_track [dict get [lindex $conversions 0] track]
+    lappend points [list 0.0 $next_track $vdd 0 0 0 0 0 0 0.3]
+    for {set k 0} {$k < $count} {incr k} {
+        set item [lindex $conversions $k]
+        set track [dict get $item track]
+        set step [dict get $item step]
+        set residue [dict get $item residue]
+        set s1 [expr {[dict get $item s1] ? $vdd : 0}]
+        set half [dict get $item half]
+        set sa [expr {$half eq "a" || $half eq "ab" ? $vdd : 0}]
+        set sb [expr {$half eq "b" || $half eq "ab" ? $vdd : 0}]
+        set d1 [dict get $item d1]
+        set d2 [dict get $item d2]
+        set da [expr {$half eq "b" ? 0.3 : $d2}]
+        set db [expr {$half eq "b" ? $d2 : 0.3}]
+        set clocks [expr {[dict exists $item clocks] ? [dict get $item clocks] : 7}]
+        set base [expr {($k + 0.25) * 1e-6}]
+        set n 1e-9
+        set sum [expr {$track + $step}]
+        # time vd ts clkc s1 s2a s2b d1 da db, relative times in ns
+        set timeline [list \
+            -100 $track $vdd 0 0 0 0 $d1 $da $db \
+            -0.05 $track $vdd 0 0 0 0 $d1 $da $db \
+            0.05 $track 0 0 $s1 $sa $sb $d1 $da $db \
+            2 $track 0 0 $s1 $sa $sb $d1 $da $db \
+            4 $sum 0 0 $s1 $sa $sb $d1 $da $db]
+        set time 20.0
+        set previous $sum
+        for {set c 1} {$c <= $clocks} {incr c} {
+            if {$c == $clocks} {
+                set level [expr {$track + $residue}]
+            } else {
+                set level [expr {$track + 0.05 * $c + 0.01}]
+            }
+            if {$c == $clocks && $c > 1} {
+                lappend timeline [expr {$time - 15}] $previous 0 0 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time - 10}] $level 0 0 0 0 0 $d1 $da $db
+                set previous $level
+            }
+            set on1 [expr {$c == 1 ? $s1 : 0}]
+            set ona [expr {$c == 1 ? $sa : 0}]
+            set onb [expr {$c == 1 ? $sb : 0}]
+            lappend timeline [expr {$time - 0.05}] $previous 0 0 $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 0.05}] $previous 0 $vdd $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 1}] [expr {$previous + 0.005}] 0 $vdd $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 2}] $previous 0 0 $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 3}] $previous 0 0 0 0 0 $d1 $da $db
+            if {$c < $clocks} {
+                lappend timeline [expr {$time + 5}] $level 0 0 0 0 0 $d1 $da $db
+                set previous $level
+            }
+            set time [expr {$time + 30}]
+        }
+        if {$k + 1 < $count} {
+            set next_track [dict get [lindex $conversions [expr {$k + 1}]] track]
+            set next [lindex $conversions [expr {$k + 1}]]
+            set nd1 [dict get $next d1]
+            set nd2 [dict get $next d2]
+            set nhalf [dict get $next half]
+            set nda [expr {$nhalf eq "b" ? 0.3 : $nd2}]
+            set ndb [expr {$nhalf eq "b" ? $nd2 : 0.3}]
+        } else {
+            set next_track $track
+            lassign [list $d1 $da $db] nd1 nda ndb
+        }
+        lappend timeline 250 $previous 0 0 0 0 0 $d1 $da $db
+        lappend timeline 260 $next_track 0 0 0 0 0 $nd1 $nda $ndb
+        lappend timeline 749.95 $next_track 0 0 0 0 0 $nd1 $nda $ndb
+        lappend timeline 750.05 $next_track $vdd 0 0 0 0 $nd1 $nda $ndb
+        foreach {relative vd ts clkc s1 sa sb d1x dax dbx} $timeline {
+            lappend points [list [expr {$base + $relative * $n}] $vd $ts $clkc $s1 $sa $sb $d1x $dax $dbx]
+        }
+    }
+    set channel [open $path w]
+    puts $channel " time v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b) v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an) v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)"
+    foreach point $points {
+        lassign $point time vd ts clkc s1 sa sb d1 da db
+        set line [format " %.12e %.12e %.12e" $time [expr {0.5 + $vd / 2}] [expr {0.5 - $vd / 2}]]
+        foreach value [list $ts $clkc $s1 $sa $sb] {
+            append line [format " %.12e" $value]
+        }
+        foreach delta [list $d1 $da $db] {
+            append line [format " %.12e %.12e" [expr {0.6 + $delta / 2}] [expr {0.6 - $delta / 2}]]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+# Build conversions from residues and tap errors
+# Conversion n >= 2 sums C1 and the half a (n even) or b (n odd); its step is
+# (c1 r[n-1] - c2 r[n-2]) (1 - error) unless a step list is given. The held
+# deltas are those that ideal charge sharing of the design capacitors turns
+# into the expected step times (1 - copy error).
+proc conversions {residues errors {copy_errors {}} {steps {}}} {
+    global c1 c2
+    set list {}
+    set count [llength $residues]
+    for {set k 0} {$k < $count} {incr k} {
+        set track [expr {0.001 * (($k % 3) - 1)}]
+        set item [dict create track $track residue [lindex $residues $k] step 0.0 s1 0 half none d1 0.0 d2 0.0]
+        if {$k == 1} {
+            dict set item s1 1
+            dict set item step [expr {$c1 * [lindex $residues 0]}]
+        }
+        if {$k >= 2} {
+            set previous [lindex $residues [expr {$k - 1}]]
+            set older [lindex $residues [expr {$k - 2}]]
+            set expected [expr {$c1 * $previous - $c2 * $older}]
+            set error [lindex $errors [expr {$k - 2}]]
+            if {$error eq ""} {
+                set error 0.0
+            }
+            set step [expr {$expected * (1.0 - $error)}]
+            if {[llength $steps] > $k - 2} {
+                set step [lindex $steps [expr {$k - 2}]]
+            }
+            set copy_error [lindex $copy_errors [expr {$k - 2}]]
+            if {$copy_error eq ""} {
+                set copy_error 0.0
+            }
+            # all of the shared step on C1: -12.5 d1 / 51.55
+            set d1 [expr {-$expected * (1.0 - $copy_error) * 51.55 / 12.5}]
+            dict set item step $step
+            dict set item s1 1
+            dict set item half [expr {$k % 2 == 0 ? "a" : "b"}]
+            dict set item d1 $d1
+            dict set item d2 0.0
+        }
+        lappend list $item
+    }
+    return $list
+}
+
+proc near {figures name want {tolerance 1e-6}} {
+    if {![dict exists $figures $name]} {
+        return 0
+    }
+    return [expr {abs([dict get $figures $name] - $want) <= $tolerance}]
+}
+
+proc expect_pass {name arguments environment want} {
+    lassign [run_taps $arguments $environment] status figures output
+    check [expr {$status == 0}] "$name: exit status 0, got $status\n$output"
+    foreach {figure value} $want {
+        check [near $figures $figure $value 1e-4] "$name: $figure = $value, output:\n$output"
+    }
+}
+
+proc expect_failure {name arguments {environment {}} {pattern ""}} {
+    lassign [run_taps $arguments $environment] status figures output
+    check [expr {$status != 0}] "$name: non-zero exit"
+    check [expr {![dict exists $figures tap_err_pct]}] "$name: no tap_err_pct printed"
+    check [expr {[string trim $output] ne ""}] "$name: a message"
+    if {$pattern ne ""} {
+        check [string match -nocase *${pattern}* $output] "$name: message with '$pattern', got:\n$output"
+    }
+}
+
+# Check a known sequence
+# Residues of alternating sign make the norm equal to |expected|, so the
+# errors of the sums of conversions 2, 3 and 4 read 0, 5 and 10%.
+puts "known sequence"
+set residues {0.010 -0.012 0.008 -0.011 0.009}
+set known [file join $scratch known.dat]
+write_taps $known [conversions $residues {0.0 0.05 0.10}]
+expect_pass "known taps" [list --file $known --first 2 --sums 3] {} {
+    residue0_mv 10 residue1_mv -12 residue2_mv 8 residue3_mv -11
+    expected2_mv -33.8215 step2_mv -33.8215 tap_err2_pct 0
+    expected3_mv 27.853 step3_mv 26.46035 tap_err3_pct 5
+    expected4_mv -29.8425 step4_mv -26.85825 tap_err4_pct 10
+    tap_err_pct 10 copy_err_pct 0 sum_err_pct 10
+}
+expect_pass "first 3" [list --file $known --first 3 --sums 2] {} {
+    tap_err3_pct 5 tap_err_pct 10
+}
+expect_pass "one sum" [list --file $known --first 2 --sums 1] {} {
+    tap_err_pct 0
+}
+
+# Read the default path from the run folder
+puts "default file in the run folder"
+set run_folder [file join $scratch run]
+file mkdir $run_folder
+file copy -force $known [file join $run_folder taps.dat]
+expect_pass "SIGNOFF_DIR" [list --first 2 --sums 3] [list SIGNOFF_DIR $run_folder] {
+    tap_err_pct 10
+}
+
+# Pick the worst sum in both orders
+puts "worst sum in both orders"
+set path [file join $scratch worst_ab.dat]
+write_taps $path [conversions $residues {0.07 -0.03}]
+expect_pass "worst first" [list --file $path --first 2 --sums 2] {} {
+    tap_err2_pct 7 tap_err3_pct 3 tap_err_pct 7
+}
+set path [file join $scratch worst_ba.dat]
+write_taps $path [conversions $residues {-0.03 0.07}]
+expect_pass "worst second" [list --file $path --first 2 --sums 2] {} {
+    tap_err2_pct 3 tap_err3_pct 7 tap_err_pct 7
+}
+
+# Catch a factor of 2 and a sign
+puts "factor of 2 and sign"
+set path [file join $scratch double.dat]
+write_taps $path [conversions $residues {-1.0}]
+expect_pass "doubled step" [list --file $path --first 2 --sums 1] {} {
+    tap_err_pct 100
+}
+set path [file join $scratch half.dat]
+write_taps $path [conversions $residues {0.5}]
+expect_pass "halved step" [list --file $path --first 2 --sums 1] {} {
+    tap_err_pct 50
+}
+set path [file join $scratch sign.dat]
+write_taps $path [conversions $residues {2.0}]
+expect_pass "inverted step" [list --file $path --first 2 --sums 1] {} {
+    tap_err_pct 200
+}
+
+# Catch the C2 half of the last conversion
+# Summing r[n-1] in both taps gives (c1 - c2) r[n-1]; against c1 r[n-1] -
+# c2 r[n-2] that errs by c2 |r[n-1] - r[n-2]| over the norm, here for
+# r = 10 and -12 mV: 0.99475 * 22 / 33.8215 = 64.706%.
+puts "last C2 half summed"
+set step [expr {($c1 - $c2) * -0.012}]
+set path [file join $scratch last_half.dat]
+write_taps $path [conversions $residues {} {} [list $step]]
+expect_pass "last half" [list --file $path --first 2 --sums 1] {} {
+    tap_err_pct 64.7059
+}
+
+# Use the norm where the taps nearly cancel
+# r = 10 mV then 20 mV: expected 2 (0.99475) 20 - 0.99475 (10) = 29.8425 mV
+# of a norm 49.7375 mV; a step 1 mV short reads 2.01056%.
+puts "residues of one sign"
+set path [file join $scratch one_sign.dat]
+set expected [expr {$c1 * 0.020 - $c2 * 0.010}]
+write_taps $path [conversions {0.010 0.020 0.005} {} {} [list [expr {$expected - 0.001}]]]
+expect_pass "same signs" [list --file $path --first 2 --sums 1] {} {
+    tap_err_pct 2.01056
+}
+
+# Split copy and sum parts
+puts "copy and sum parts"
+set path [file join $scratch split_copy.dat]
+write_taps $path [conversions $residues {0.04 0.04} {0.04 0.04}]
+expect_pass "copy error" [list --file $path --first 2 --sums 2] {} {
+    tap_err_pct 4 copy_err_pct 4 sum_err_pct 0
+}
+set path [file join $scratch split_sum.dat]
+write_taps $path [conversions $residues {0.06 0.0} {0.0 0.02}]
+expect_pass "sum error" [list --file $path --first 2 --sums 2] {} {
+    tap_err_pct 6 copy_err_pct 2 sum_err_pct 6
+}
+
+# Read a low supply
+puts "supply of 1.08 V"
+set path [file join $scratch slow.dat]
+set low [conversions $residues {0.0 0.05 0.10}]
+write_taps $path $low 1.08
+expect_pass "vdd 1.08" [list --file $path --first 2 --sums 3] {SIGNOFF_VDD 1.08} {
+    tap_err_pct 10
+}
+expect_failure "1.08 V table read at a 2.4 V supply" [list --file $path --first 2 --sums 3] {SIGNOFF_VDD 2.4}
+
+# Reject bad inputs
+puts "failure cases"
+set good [list --first 2 --sums 3]
+expect_failure "missing file" [list --file [file join $scratch none.dat] {*}$good] {} "cannot read"
+expect_failure "empty file" [list --file [file join $cases empty.dat] {*}$good] {} "fewer than two"
+expect_failure "header only" [list --file [file join $cases header_only.dat] {*}$good] {} "fewer than two"
+expect_failure "garbled number" [list --file [file join $cases garbled.dat] {*}$good] {} "not numeric"
+expect_failure "short row" [list --file [file join $cases short_row.dat] {*}$good] {} "columns, expected"
+expect_failure "no comparator clock column" [list --file [file join $cases no_clock.dat] {*}$good] {} "columns for clkc"
+expect_failure "too few conversions" [list --file $known --first 2 --sums 4] {} "sampling edges"
+
+set channel [open $known r]
+set text [read $channel]
+close $channel
+proc variant {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+set path [variant twice.dat [string map {v(xadc.xfir.c1n) v(xadc.tn)} $text]]
+expect_failure "column named twice" [list --file $path {*}$good] {} "columns for tn"
+set lines [split [string trimright $text \n] \n]
+set path [variant backwards.dat [join [concat [lrange $lines 0 3] [list [lindex $lines 5] [lindex $lines 4]] [lrange $lines 6 end]] \n]]
+expect_failure "time goes back" [list --file $path {*}$good] {} "back in time"
+
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 3 [dict replace [lindex $bad 3] half none]
+set path [file join $scratch no_c2.dat]
+write_taps $path $bad
+expect_failure "no C2 half summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 3 [dict replace [lindex $bad 3] half ab]
+set path [file join $scratch both_c2.dat]
+write_taps $path $bad
+expect_failure "both C2 halves summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 4 [dict replace [lindex $bad 4] s1 0]
+set path [file join $scratch no_c1.dat]
+write_taps $path $bad
+expect_failure "C1 not summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 2 [dict replace [lindex $bad 2] clocks 1]
+set path [file join $scratch one_clock.dat]
+write_taps $path $bad
+expect_failure "one comparator clock" [list --file $path {*}$good] {} "need at least 2"
+set path [file join $scratch zero.dat]
+write_taps $path [conversions {0.0 0.0 0.008 -0.011 0.009} {0.0 0.0 0.0}]
+expect_failure "both residues zero" [list --file $path {*}$good] {} "both zero"
+
+expect_failure "missing --first" [list --file $known --sums 3] {} "missing option"
+expect_failure "missing --sums" [list --file $known --first 2] {} "missing option"
+expect_failure "first below 2" [list --file $known --first 1 --sums 3] {} "--first"
+expect_failure "sums not a number" [list --file $known --first 2 --sums abc] {} "--sums"
+expect_failure "unknown option" [list --file $known {*}$good --skip 1] {} "unknown option"
+expect_failure "unpaired option" [list --file $known {*}$good --sums] {} "pairs"
+expect_failure "vdd unset" [list --file $known {*}$good] {SIGNOFF_VDD -} "SIGNOFF_VDD"
+expect_failure "no file and no run folder" $good {} "SIGNOFF_DIR"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed != 0}]
