@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ovelta.toml
 
-.PHONY: all rtl test test-ctrl test-codes test-cputime test-taps signoff sim-tt cdac-draws crossings clean
+.PHONY: all rtl test test-ctrl test-codes test-cputime test-taps signoff sim-tt cdac-draws crossings ota-study clean
 
 all: rtl
 
@@ -57,6 +57,15 @@ crossings:
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		echo "== $$bench at $$corner"; grep -h -E '^[a-z_0-9]+ += ' build/crossings/$${bench}_$$corner/spec/$$bench/$$corner/run.log build/crossings/$${bench}_$$corner/spec/$$bench/$$corner/post.log 2>/dev/null; \
 	done; done | tee build/crossings/summary.txt
+
+# OTA candidate study decks at slow and at ff 85 C 1.08 V, outside CI
+ota-study:
+	mkdir -p build/ota-study
+	for bench in cr_half tele_half bias_half bias_half2 ibn; do for corner in slow ff108; do \
+		$(SIGNOFF) sim benches/study/study.toml $$bench --corner $$corner -j 1 --out build/ota-study/$${bench}_$$corner > /dev/null 2>&1 \
+			|| echo "ota-study: $$bench at $$corner failed"; \
+		echo "== $$bench at $$corner"; grep -h -E '^(RES|OPS|RANGE) ' build/ota-study/$${bench}_$$corner/spec/$$bench/$$corner/run.log; \
+	done; done | tee build/ota-study/summary.txt
 
 # the converter at typical
 sim-tt: rtl

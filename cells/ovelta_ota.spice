@@ -45,14 +45,17 @@ XDNC vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd
 XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ V_SD 0.12 / 0.16 (common mode only)
 
 * P side stack
+* The NMOS cascodes are 3 um long: their source node's pole sets the reset
+* loop's phase margin with the top node detached (4 um gave 37.7 deg at fast,
+* 3 um gives 53.3), and 2 um left ota_loop without an operating point at slow.
 XPIp pdp pgp sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
 XPCp outp vbpc pdp vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
+XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
 XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
 * N side stack
 XPIn pdn pgn sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
 XPCn outn vbpc pdn vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
+XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
 XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
 
 * coupling capacitors from the virtual grounds, about 180 fF each

@@ -1,7 +1,6 @@
 * Study: the OTA's bias branches (real devices, from ovelta_bias's ibn) and
 * one DM half stack in reset (tail current ideal, out held at vcm by the
 * ideal level shift), printing each stacked device's headroom
-.include hdr.inc
 .include /work/main/cells/ovelta_bias.spice
 .param dpw=0.3u dpl=2u dpcw=0.15u dpcl=3u dncw=0.15u dncl=4u itail=3.6u
 VDD vdda 0 {vdd}

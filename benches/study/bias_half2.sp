@@ -1,7 +1,6 @@
 * Study: the OTA's bias branches (real devices, from ovelta_bias's ibn) and
 * one DM half stack in reset (tail current ideal, out held at vcm by the
 * ideal level shift), printing each stacked device's headroom
-.include hdr.inc
 .include /work/main/cells/ovelta_bias.spice
 .param dpw=1.1u dpl=0.5u dpcw=0.44u dpcl=1u dncw=0.15u dncl=6u itail=3.6u rpl=7u rpcl=14u
 VDD vdda 0 {vdd}

@@ -1,8 +1,7 @@
 * Study: one current-reuse half circuit (shared-tail DM half), gates on vg
 * Reset: vg = out, half tail current I into sp.  Copy half: sp held at its
 * reset level, vg swept; error estimate = |vg - V_s| (1/beta) / |out - V_s|
-.include hdr.inc
-.param i0=2u nw=4u nl=2u pw=8u pl=1u
+.param i0=2u nw=20u nl=4u pw=40u pl=2u
 VDD vdda 0 {vdd}
 * reset circuit
 IT vdda spa {i0}

@@ -1,5 +1,4 @@
 * Study: ibn current of ovelta_bias at a corner (1u/2u mirror)
-.include hdr.inc
 .include /work/main/cells/ovelta_bias.spice
 VDD vdda 0 {vdd}
 XB ibn vcm vdda 0 ovelta_bias

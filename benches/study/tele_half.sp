@@ -1,8 +1,7 @@
 * Study: telescopic current reuse half circuit, split AC-coupled gates
 * (ideal replica biases: tail drop dt, NMOS input drain at dn, PMOS input
 * drain at dt+dp below vdd; coupling k from vg to both gates)
-.include hdr.inc
-.param i0=1.8u nw=10u nl=0.5u pw=20u pl=0.5u cnw=4u cnl=0.5u cpw=8u cpl=0.5u
+.param i0=1.8u nw=10u nl=1u pw=20u pl=0.5u cnw=8u cnl=4u cpw=8u cpl=1u
 .param vcm=0.48 dt=0.13 dp=0.13 dn=0.13 k=0.85
 VDD vdda 0 {vdd}
 VCM vcm 0 {vcm}
