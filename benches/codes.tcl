@@ -5,10 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
-                  && ![string match -nocase *inf* $text]}]
-}
+source [file join [file dirname [info script]] wavetable.tcl]
 
 # Read options
 set options [dict create]
@@ -62,81 +59,17 @@ if {[dict exists $options --file]} {
 }
 
 # Read waveform table
-if {![file readable $path]} {
-    fail "cannot read $path"
+lassign [read_table $path 1 one] header rows
+set expected {time dvalid dout4 dout3 dout2 dout1 dout0}
+if {[llength $header] != 7} {
+    fail "header of $path has [llength $header] columns, expected 7"
 }
-set channel [open $path r]
-set lines [split [read $channel] \n]
-close $channel
-
-set header {}
-set rows {}
-set line_number 0
-foreach line $lines {
-    incr line_number
-    if {[string trim $line] eq ""} {
-        continue
+foreach name $header want $expected {
+    if {![regexp -nocase "(^|\[.(\])${want}\\)?\$" $name]} {
+        fail "column '$name' of $path should be $want"
     }
-    set fields [regexp -all -inline {\S+} $line]
-    if {$header eq ""} {
-        set header $fields
-        set expected {time dvalid dout4 dout3 dout2 dout1 dout0}
-        if {[llength $header] != 7} {
-            fail "header of $path has [llength $header] columns, expected 7"
-        }
-        foreach name $header want $expected {
-            if {![regexp -nocase "(^|\[.(\])${want}\\)?\$" $name]} {
-                fail "column '$name' of $path should be $want"
-            }
-        }
-        continue
-    }
-    if {[llength $fields] != 7} {
-        fail "line $line_number of $path has [llength $fields] columns, expected 7"
-    }
-    foreach field $fields {
-        if {![is_number $field]} {
-            fail "line $line_number of $path is not numeric: $line"
-        }
-    }
-    if {[llength $rows] > 0 && [lindex $fields 0] < [lindex $rows end 0]} {
-        fail "line $line_number of $path goes back in time"
-    }
-    lappend rows $fields
-}
-if {[llength $rows] == 0} {
-    fail "$path holds no data rows"
 }
 puts "read [llength $rows] rows from $path"
-
-# Interpolate a column at a time
-# Search by bisection, because a converter run holds many thousand rows.
-proc value_at {rows column time} {
-    set low 0
-    set high [expr {[llength $rows] - 1}]
-    if {$time <= [lindex $rows $low 0]} {
-        return [lindex $rows $low $column]
-    }
-    if {$time >= [lindex $rows $high 0]} {
-        return [lindex $rows $high $column]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $rows $low 0]
-    set t1 [lindex $rows $high 0]
-    set v0 [lindex $rows $low $column]
-    set v1 [lindex $rows $high $column]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
 
 # Find dvalid pulses
 # dvalid rises half a clock after dout changes and falls at the next clock

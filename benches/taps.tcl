@@ -5,10 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
-                  && ![string match -nocase *inf* $text]}]
-}
+source [file join [file dirname [info script]] wavetable.tcl]
 
 # Set design taps and capacitors in units
 # c2 = cos^2(theta), c1 = 2 c2. C_T counts the estimated top-node parasitic
@@ -59,87 +56,24 @@ if {[dict exists $options --file]} {
 }
 
 # Read waveform table
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-set channel [open $path r]
-set lines [split [read $channel] \n]
-close $channel
-
+lassign [read_table $path 2 two] header rows
 set names {tp tn ts clkc s1 s2a s2b c1p c1n c2ap c2an c2bp c2bn}
-set header {}
-set rows {}
-set line_number 0
-foreach line $lines {
-    incr line_number
-    if {[string trim $line] eq ""} {
-        continue
-    }
-    set fields [regexp -all -inline {\S+} $line]
-    if {$header eq ""} {
-        set header $fields
-        if {![regexp -nocase {^time$} [lindex $header 0]]} {
-            fail "first column of $path is '[lindex $header 0]', expected time"
-        }
-        foreach name $names {
-            set found {}
-            for {set index 1} {$index < [llength $header]} {incr index} {
-                if {[regexp -nocase "^v\\((\[^()\]*\\.)?${name}\\)\$" [lindex $header $index]]} {
-                    lappend found $index
-                }
-            }
-            if {[llength $found] != 1} {
-                fail "header of $path has [llength $found] columns for $name, expected 1"
-            }
-            set column($name) [lindex $found 0]
-        }
-        continue
-    }
-    if {[llength $fields] != [llength $header]} {
-        fail "line $line_number of $path has [llength $fields] columns, expected [llength $header]"
-    }
-    foreach field $fields {
-        if {![is_number $field]} {
-            fail "line $line_number of $path is not numeric: $line"
-        }
-    }
-    if {[llength $rows] > 0 && [lindex $fields 0] < [lindex $rows end 0]} {
-        fail "line $line_number of $path goes back in time"
-    }
-    lappend rows $fields
+if {![regexp -nocase {^time$} [lindex $header 0]]} {
+    fail "first column of $path is '[lindex $header 0]', expected time"
 }
-if {[llength $rows] < 2} {
-    fail "$path holds fewer than two data rows"
+foreach name $names {
+    set found {}
+    for {set index 1} {$index < [llength $header]} {incr index} {
+        if {[regexp -nocase "^v\\((\[^()\]*\\.)?${name}\\)\$" [lindex $header $index]]} {
+            lappend found $index
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "header of $path has [llength $found] columns for $name, expected 1"
+    }
+    set column($name) [lindex $found 0]
 }
 puts "read [llength $rows] rows from $path"
-
-# Interpolate a column at a time
-proc value_at {rows column time} {
-    set low 0
-    set high [expr {[llength $rows] - 1}]
-    if {$time <= [lindex $rows $low 0]} {
-        return [lindex $rows $low $column]
-    }
-    if {$time >= [lindex $rows $high 0]} {
-        return [lindex $rows $high $column]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $rows $middle 0] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $rows $low 0]
-    set t1 [lindex $rows $high 0]
-    set v0 [lindex $rows $low $column]
-    set v1 [lindex $rows $high $column]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
 
 # Find crossings of a level
 proc crossings {rows column level direction} {

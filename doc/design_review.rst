@@ -6,7 +6,9 @@ plan were read, concrete cases were worked by hand and with small behavioural
 loops, and no circuit was simulated then. The table keeps each finding that
 held, with its failing case, its severity, the fix that the design carries (or
 the reason for none), and the test or run that covers it now. Rows 11 to 14
-come from a second reading of the plan.
+come from a second reading of the plan, rows 15 to 23 from the review of the
+first transistor cut, and rows 24 to 27 from the review of the revised OTA
+plan.
 
 A covering entry names a row of ``signoff/ovelta.limits.toml`` (run by
 ``signoff run signoff/ovelta.toml``), a bench under ``benches/``, or an own
@@ -158,3 +160,186 @@ says so and the item stands in ``signoff/pending``.
        prints t_settle_us = 1000 when the bias under test does not reach 98%
        of it.
      - Row bias_startup at every corner.
+   * - 15
+     - The first-cut OTA's loaded open-loop gain is 35 to 39 dB, so the copy
+       keeps 0.815 to 0.850 of the residue (copy_error 15 to 19.6%).
+     - serious
+     - A telescopic current-reuse stack with split AC-coupled gates (PMOS tail
+       shared by both sides, PMOS input and cascode, NMOS cascode and
+       input): 54 to 58 dB of loaded gain. The copy error falls to 4.8%
+       (tt), 13.2% (slow) and 4.6% (fast), still above 3%; the row stays in
+       ``signoff/pending`` with the attempts in ``doc/design_failures.md``.
+     - Row copy_error at every corner (static, settling and hold parts
+       printed); ``ota_loop`` prints the loaded gain a_db.
+   * - 16
+     - The power row had 0.07 uW of margin, the OTA drawing 7.9 to 8.5 of
+       11.93 uW.
+     - serious
+     - The OTA draws 3.9 uA at tt (2.4 uA at slow, 6.5 uA at fast), within
+       the 4.5 uA budget; the larger comparator adds about 0.2 uW.
+     - Row power; the split by block in the README from named runs.
+   * - 17
+     - The OTA's NMOS input ran in strong inversion, and comparator offsets
+       of -10 to +7.6 mV widened the residue beyond what the copy bench
+       covered.
+     - serious
+     - See row 12 for the offset. The OTA's NMOS input is 10/1 um in weak inversion at
+       every corner.
+     - Rows comp_offset_sigma, comp_offset and copy_error.
+   * - 18
+     - Two switch orders were races between logic outputs (0.15 to 0.49 ns).
+     - serious
+     - See row 11.
+     - Row switch_order (bench ``order``).
+   * - 19
+     - The copy bench measured in cycle 1 while the CMFB still settled at
+       slow (19.6% there, about 15.5% settled).
+     - serious
+     - The copy bench runs nine warm-up conversions before it measures,
+       copies each residue in both orders and prints each copy gain.
+     - Bench ``copy`` (row copy_error).
+   * - 20
+     - dvalid rose with dout, so a receiver latching on dvalid had no setup.
+     - serious
+     - dout changes at the clock rise and dvalid rises at the next clock
+       fall: 250 ns of setup and 750 ns of hold at 1 MS/s.
+     - ``tests/ctrl/tb_ovelta_ctrl.sv`` (setup and hold at every edge);
+       ``benches/codes.tcl`` prints setup_ns and hold_ns of every converter
+       deck; row dvalid_setup on the staircase run.
+   * - 21
+     - ``ota_loop`` built its own switches and forced the CMFB node, so the
+       phase-margin rows did not simulate the FIR cell.
+     - serious
+     - ``ota_loop`` instantiates ``ovelta_fir`` with DC control levels and
+       no forced node.
+     - Rows ota_pm, ota_cm_pm and ota_reset_pm.
+   * - 22
+     - Whole-converter runs stopped with 'timestep too small' at slow and
+       fast (a NaN restart after a long step across a clock edge).
+     - serious
+     - chgtol 1e-15 with reltol 1e-4 in every deck that simulates the
+       converter; no looser setting.
+     - Rows function and dc_mean at every corner, dc_mean on both seeds.
+   * - 23
+     - The converter deck cost 17 to 19 s of CPU a cycle, about 27 s with the
+       solver fix, against 6 s.
+     - serious
+     - Fewer devices and points only: the FIR's gate logic rebuilt, non-locked
+       decks shortened; a cycle still costs about 45 s at tt and 56 s at
+       slow and fast on this machine (eight attempts recorded in
+       ``doc/design_failures.md``).
+     - ``cpu_s_per_cycle`` printed by the staircase run in CI; the CI time
+       in the README; ``signoff/pending`` (cpu_per_cycle).
+   * - 24
+     - An OTA gm of 80 uS gives 1.2 to 1.4% settling at slow with wcs
+       capacitors.
+     - serious
+     - Not reached: the OTA gives about 46 uS at the virtual ground at
+       slow, because the constant-gm bias carries 0.73 of its tt current
+       there and the coupling capacitors keep 0.8 to 0.87 of the gm.
+     - Row copy_error at slow (settling part printed).
+   * - 25
+     - Per-side PMOS tails would leave the PMOS inputs no differential gm.
+     - serious
+     - One PMOS tail is shared by both sides and the reset-type CMFB acts
+       on its gate.
+     - ``ota_loop`` (loaded gain).
+   * - 26
+     - Split gates biased in reset leave the OTA offset in the copy, 9.2
+       times itself on every delta.
+     - serious
+     - The unity-gain reset is closed through the coupling capacitors
+       themselves: flying capacitors hold each gate at out minus a stored
+       vcm - vbn or vcm - vbp, so the top node settles where the side's
+       currents balance, offset included, and the copy returns to it.
+     - Row copy_error on mismatch samples.
+   * - 27
+     - The 6 s budget had no path through tolerances.
+     - serious
+     - The solver setting stays as in row 22; cost is cut through devices
+       and points only (see row 23).
+     - As row 23.
+
+Residue OTA candidates
+----------------------
+
+What was run: DC half-circuit benches of each candidate's gain stage
+(``benches/study/``, run by ``make ota-study``: ``cr_half.sp`` for a current-reuse stage with both gates
+on the virtual ground, ``tele_half.sp`` for the telescopic stack with split
+AC-coupled gates and ideal replica biases), 1.8 to 2 uA a side, at slow
+(ss, 1.08 V, 0 C, wcs) and at ff 85 C 1.08 V (``ff108``). Each bench finds
+the unity-reset level V_s, then holds the shared tail node (DM half circuit)
+and sweeps the input: gain at V_s, gm referred to the virtual ground, and the
+static copy error at an output excursion of +-0.2 V a side,
+abs(delta v_g) (1/beta) / 0.2 V with 1/beta = 9.4 to 9.8. The two-stage figures
+are the current-reuse stage figures combined by hand (marked with an asterisk, \*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - corner
+     - V_s (V)
+     - gain at V_s (dB)
+     - gm at v_g (uS)
+     - error at -0.2 / +0.2 V a side
+     - current, headroom
+   * - 1. one current-reuse stage, longer WI devices (N 20/4, P 40/2 um), plus CLS
+     - slow
+     - 0.23
+     - 36.9 (5.1 at -0.2 V)
+     - 91
+     - 64% / 12%; with CLS about eps_E x eps_L x 2 >= 6%
+     - 3.6 uA; V_s = V_GS,n leaves 0.23 V below
+   * -
+     - ff108
+     - 0.10
+     - 24.1
+     - 71
+     - -0.2 V not reachable / 20%
+     - output floor is V_s - 0.1 V
+   * - (first-cut sizes, N 4/2, P 8/1 um)
+     - slow / ff108
+     - 0.33 / 0.20
+     - 34.6 / 32.7
+     - 79 / 63
+     - 19% / 17%; 575% / 21%
+     - as above
+   * - 2. two crossed current-reuse stages, Miller, CMFB per stage
+     - slow
+     - (stage 1 as 1.)
+     - about 70* at V_s
+     - 80 to 90 (stage 1)
+     - stage 2 has candidate 1's output floor: gain falls to a single stage's at -0.2 V (ff108)
+     - reset with the top node (beta = 1, about 1.1 pF) needs gm2 >= 1.7 gm1 C_L / C_c, about 270 uS* (4 uA more); two inversions a side make the CM loop of the unity reset positive
+   * - 3. telescopic current reuse, split AC-coupled gates (N 10/1, Ncas 8/4, P 20/0.5, Pcas 8/1 um)
+     - slow
+     - 0.485 (set by vcm)
+     - 65.1
+     - 98
+     - 0.69% / 0.65%
+     - 3.6 uA; five devices, 0.13 V each in reset, +-0.2 V in the cascodes
+   * -
+     - ff108
+     - 0.479
+     - 61.7
+     - 75
+     - 1.11% / 0.96%
+     - same, window 0.25 to 0.71 V
+
+Why candidate 3: in both current-reuse candidates the input gate sits on the
+output's reset level, so V_s = V_GS,n, which falls to 0.10-0.20 V at ff 85 C
+1.08 V in weak inversion; the output cannot go 0.2 V below it (row 5),
+and correlated level shifting cannot help because its estimation phase still
+swings the full output (its error is the product of the two phase errors,
+and the first is 20 to 100% at -0.2 V). Raising V_GS,n to 0.3 V at ff 85 C
+puts the NMOS in strong inversion at slow, where the stack no longer fits
+1.08 V and gm falls below 90 uS. The two-stage candidate keeps that floor in
+its second stage, needs its compensation switched or about 4 uA more for the
+beta = 1 reset, and its unity reset closes a positive common-mode loop. The
+telescopic stack with AC-coupled gates frees the output level (V_s = vcm,
+about 0.47-0.52 V) and gives 62-65 dB; its offset problem (row 26) is
+solved by closing the unity reset through both coupling capacitors with
+flying level shifts (the gates follow out minus a stored vcm - vbn and
+vcm - vbp), so the top node still settles where this side's currents
+balance, offset included, and the copy returns to it.

@@ -3,38 +3,12 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set script [file join $root benches cputime.tcl]
 set cases [file join $root tests cases cputime]
-set tclsh [info nameofexecutable]
-
-set passed 0
-set failed 0
-
-proc check {ok name} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL: $name"
-    }
-}
+source [file join $root tests testlib.tcl]
 
 # Run the script without a run folder
 proc run_cputime {arguments} {
-    global env script tclsh
-    set saved [array get env SIGNOFF_DIR]
-    unset -nocomplain env(SIGNOFF_DIR)
-    set status 0
-    if {[catch {exec $tclsh $script {*}$arguments 2>@1} output options]} {
-        set status 1
-    }
-    array set env $saved
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
+    global script
+    return [run_script $script $arguments {} {}]
 }
 
 proc expect_failure {name arguments} {

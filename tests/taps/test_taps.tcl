@@ -3,60 +3,18 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set script [file join $root benches taps.tcl]
 set cases [file join $root tests cases taps]
-set tclsh [info nameofexecutable]
 set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set scratch [file join $temporary taps_test_[pid]]
 file mkdir $scratch
+source [file join $root tests testlib.tcl]
 
-set passed 0
-set failed 0
 set c2 0.99475
 set c1 [expr {2.0 * $c2}]
 
-proc check {ok name} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL: $name"
-    }
-}
-
-# Run the script with a given environment
-# An entry of the environment list with value "-" unsets that variable.
+# Run the script with the supply set
 proc run_taps {arguments {environment {}}} {
-    global env script tclsh
-    set saved [array get env]
-    set env(SIGNOFF_VDD) 1.2
-    unset -nocomplain env(SIGNOFF_DIR)
-    foreach {name value} $environment {
-        if {$value eq "-"} {
-            unset -nocomplain env($name)
-        } else {
-            set env($name) $value
-        }
-    }
-    set status 0
-    if {[catch {exec $tclsh $script {*}$arguments 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
-    }
-    foreach name [array names env] {
-        if {![dict exists $saved $name]} {
-            unset env($name)
-        }
-    }
-    dict for {name value} $saved {
-        set env($name) $value
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
+    global script
+    return [run_script $script $arguments {SIGNOFF_VDD 1.2} $environment]
 }
 
 # Write a converter waveform

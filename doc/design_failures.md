@@ -138,17 +138,31 @@ and recorded in the README; while it is above 6 s the item stays open in
 signoff/pending (cpu_per_cycle).
 
 ## Copy error far above 3%
-The copy bench reads 15.2% at tt, 19.6% at slow and 18.5% at fast. At tt the
-static part is 14.7%, settling 0.3% and hold 0.3%: the first-cut
-current-reuse OTA has 35 to 39 dB of open-loop gain (the lv NMOS gives an
-intrinsic gain of 35 to 40 at 2 um, and at vcm of about 0.49 V there is no
-headroom for an NMOS cascode), so 1/(1 + A beta) with beta = 0.108 alone is
-10 to 14%. A smaller C_F that pre-compensates the tt loss was worked through
-and not built: it lowers beta and so raises the loss, and the 4.4% spread of
-the loss over the corners stays, so it cannot bring all three corners within
-3%. The fix needs more gain (gain boosting, or split AC-coupled gates with a
-cascode); no attempt at it is recorded yet, and the row stands in
-signoff/pending with its best figure.
+The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
+current-reuse OTA had 35 to 39 dB of open-loop gain, so 1/(1 + A beta) with
+beta = 0.108 alone was 10 to 14%. A smaller C_F that pre-compensates the tt
+loss was worked through and not built: it lowers beta and so raises the
+loss, and the 4.4% spread over the corners stays.
+Attempts, each with the copy bench's worst error (tt / slow / fast):
+1. The second-cut OTA, a telescopic current-reuse stack with split
+   AC-coupled gates and flying level shifts for the unity reset (the
+   candidates are compared in doc/design_review.rst): 4.8 / 13.2 / 4.6%,
+   with 54 to 58 dB of loaded gain. At slow the settling part is 10.5%
+   (tau about 200 ns), at fast and at ff 85 C 1.08 V the static part is
+   4.4%.
+2. The tail at 42 instead of 36 times its reference: 21.5% at slow, worse
+   (the tail went deeper into triode).
+3. A 2 um NMOS input instead of 1 um: 4.6% static at ff 85 C 1.08 V, no
+   better, and 15.7% settling at slow, worse.
+4. NMOS cascodes of 8/2 and 8/3 um instead of 8/4 um: 4.78 / 13.25 /
+   4.60%, the same copy, but the reset phase margin at fast is restored.
+What is left: at slow the OTA has about 46 uS at the virtual ground
+against 90 uS, because the constant-gm bias gives 177 nA at slow against
+242 nA at tt and the coupling capacitors keep 0.8 to 0.87 of the gm; 90 uS
+takes about 7 uA at tt against the 4.5 uA budget. At 85 C the NMOS input's
+gm/gds of 15 holds the gain near 54 dB. The row stands in signoff/pending
+with its best figure until a bias that holds its current at slow, or more
+OTA current with a smaller reference share, is tried.
 
 ## Switch orders left to races between logic outputs
 Two ordered pairs of the first cut were races between logic outputs: at the
@@ -170,3 +184,231 @@ sampler's first gate is a NOR of trk and son, so the sampling gates open
 only once every sum switch is fully open. The order bench reads smallest
 margins of 0.122 ns at slow, 0.068 ns at tt and 0.04 ns at fast with the
 sampler commanded 1 ns before the sums (runs order at each corner).
+## Current-reuse stage cannot swing below its reset level at ff 85 C 1.08 V
+Study `benches/study/cr_half.sp` (DC half circuit, both gates on the virtual
+ground). With the gates on the output's reset level, V_s = V_GS,n: 0.33 V at
+slow and 0.20 V at ff 85 C 1.08 V for the first-cut sizes, 0.23 and 0.10 V
+for longer weak-inversion devices (N 20/4, P 40/2 um). The output cannot go
+0.2 V below V_s: at -0.2 V the incremental gain is 5 dB (slow) or the level
+is unreachable (ff108), so the static error there is 64% to 575%. Correlated
+level shifting keeps that swing in its estimation phase, and a second
+current-reuse stage keeps it at its own output.
+Fix: telescopic stack with split AC-coupled gates (V_s = vcm); see the
+residue OTA candidates in doc/design_review.rst.
+
+## Split AC-coupled gates: the offset storage
+Gates biased from bias levels in reset leave the OTA offset in the copy
+(row 26 of doc/design_review.rst). Fix: the unity reset is closed through the coupling
+capacitors themselves, with flying level shifts (charged to vcm - vbn and
+vcm - vbp during the copy, across out and each gate in reset), so vg settles
+where the side's currents balance and the copy returns to it.
+First version parked the PMOS gate on vbp and closed the loop through the
+NMOS gate only: the reset loop had half the gm, tau about 100 ns with the
+top node, and the top node was still 1.05 mV (differential) away from its
+final level at the sampling edge and 0.12 mV when the copy started; that
+0.93 mV times 9.2 gave a 7% static error in the long copy (copy at slow, static
+7.6%). Fix: the PMOS gate gets its own flying shift, sharing
+the output-side plate; tau about 35 ns, 0.1 mV left at the sampling edge
+(static 2.4% at slow).
+
+## Bias levels from strong-inversion diodes
+First guess of the cascode and gate bias diodes (D_P 0.3/2, D_PC 0.15/3,
+D_NC 0.15/4 um) put the tail and the PMOS input in triode at slow (tail
+V_SD 0.03 V, input 0.07 V: copy 10.7% at slow and 17.6% at ff 85 C 1.08 V). The
+diodes were sized with `benches/study/bias_half.sp` (D_P 0.3/2.5, D_PC
+0.15/8, D_NC 0.15/6 um). Strong-inversion diodes track the corners the
+wrong way for a weak-inversion stack (their drop grows at ff 85 C while the
+stack's saturation voltages fall), so the sizes are a compromise: tail
+0.075/0.125 V, PMOS input 0.135/0.2 V, NMOS input 0.13/0.13 V at slow /
+ff108. A weak-inversion replica with a triode PMOS as the drop tracked worse
+(the drop follows ibn, which is 2.4 times larger at ff108 than at slow).
+
+## SC CMFB left the ota_loop operating point undefined
+With the gates AC-coupled, no storage node of the OTA has a DC path, and the
+first-cut SC CMFB's node floats in both states; ngspice found no operating
+point ('gmin stepping failed', NaN). Fix: a reset-type CMFB (the tail gate
+on pb while rst is high, the sensing capacitors holding the output common
+mode in the copy; it saves 14 switches and two capacitors), and in the
+bench huge inductors give each storage node the DC level that the switching
+leaves (flying shifts at vcm - vbn and vcm - vbp; in copy the gates at out
+minus those shifts, vg at out, the CMFB node at pb). Tying the copy
+instance's outputs to the track instance's outputs made the solve fail
+(two drivers); a wrong VCVS sign gave a railed second solution (outputs at
+0.04 V). 1e9 H ties loaded the loop at 100 Hz (a_db read 38.8 dB); 1e12 H
+and a_db read at 1 kHz give 59.5 dB at slow.
+
+## Gain at ff 85 C 1.08 V
+The loaded gain at ff 85 C 1.08 V is 53.6 dB (ota_loop): the
+NMOS input has gm/gds = 15 and its cascode 33 at 85 C, so the NMOS side sets
+R_out (11.6 MOhm against 134 MOhm above). The long copy there leaves 4.4%
+static. A 2 um NMOS input (instead of 1 um) did not lower it
+(4.6%) and cost gm at slow (settling 10.9 -> 15.7%), so it was
+reverted. The FIR's reset switch leakage was ruled out (1 um long reset
+switches gave the same 53.6 dB).
+
+## Settling at slow: gm against the 4.5 uA budget
+The copy loop crosses at 0.77 MHz at slow (ota_loop): tau about
+200 ns against 85 ns needed for 0.5% in the bench's 450 ns copy window. Causes:
+ibn is 177 nA at slow against 242 at tt (constant-gm bias, wcs resistors), the
+tail at slow carries 0.6 of its tt current, and the coupling capacitors keep
+0.8 to 0.87 of the gm (gate capacitance 22 to 30 fF against 181 fF). At
+slow one side carries 0.93 uA and gives 57 uS before the coupling, 46 uS at
+the virtual ground, half the 90 uS needed. Doubling it needs about 7 uA at
+tt. Attempt: tail from 36 to 42 times its reference (3.9 -> about 4.4 uA
+at tt).
+Result: worse, not better. With the tail 42 times its reference the copy at
+slow read 21.5% (settling 17.9%) against 13.4% at 36 times: the tail sat deeper in triode at slow (its V_SD was 0.075 V in
+the transient), so the extra width did not bring current and weakened the
+CMFB. Reverted to 36 times.
+
+## Reset phase margin at fast, top node detached
+ota_loop at fast gave ota_reset_pm 37.7 deg (slow 60.1,
+tt 58.8, ff108 52.3): with both gates in the reset loop it crosses at
+46 MHz with the top node detached, close to the pole of the NMOS cascode's
+source node (8/4 um cascode, about 100 fF of gate). A smaller PMOS input
+(12/0.5 um) did not help (35.3 deg); an 8/2 um NMOS cascode gave 70.8 deg at
+fast for 0.9 dB less gain (54.4 against 55.3 dB), and with it the copy read
+4.78% at tt, 13.25% at slow, 4.60% at fast and 5.26% at ff 85 C 1.08 V, but
+the ota_loop operating point failed at slow (gmin and source stepping, also
+with nodesets on every output).
+Fix: an 8/3 um cascode, which gives 53.3 deg at fast and 73.2 deg at slow
+(ota_loop), and an operating point at every corner.
+
+## Copy error on mismatch seeds is sign-dependent
+copy at tt with three mismatch seeds: 5.37%,
+10.2% and 5.17%; seed 2 copies +0.25 LSB with gain 0.90 and -0.25 LSB with
+0.98, an offset-like error. Not yet split: the bench takes 8 r as the wanted
+delta, so a residue offset from CDAC mismatch at code 16 (the code the bench
+converts) counts as copy error, and an OTA offset left after the reset
+(switch injection mismatch on the coupling and flying capacitors) would look
+the same. Next step: read the residue on the top nodes before the copy and
+compare the held delta with (C_T / C_F) times it.
+
+## Input pair alone could not reach 4 mV
+Mismatch seeds of the first-cut comparator read 8.2 mV sigma at tt (12
+seeds, one at +21.9 mV). With mismatch
+left on only in the latch (M3 to M6) the spread was 2.75 mV,
+and with it on only in the tail, precharge, isolating inverters and output
+latch it was 0.25 mV. So a larger input pair alone could
+not reach 4 mV with margin: the 0.4/0.13 NMOS and 0.3/0.13 PMOS of the latch
+alone use half of the budget.
+Fix: the pair goes to 6/0.6 um (two fingers, 3.6 um2, 2.9 mV by A_VT) and the
+latch devices to four times their area (0.8/0.26 NMOS, 0.6/0.26 PMOS). That
+gives 2.64 mV sigma at tt and 2.55 mV at slow (comp, 12 samples each).
+
+## Built-in offset larger than the test input
+With the new pair, the inn device's 2% extra width gave 1.13 mV of offset at
+fast. That is more than the 1 mV of the bench's positive window,
+so that window decided negative (ok_pos = 0) and t_order_ns had no value.
+Cause: the pair now runs near weak inversion, where a width skew gives
+roughly skew x n kT/q, which grows with temperature.
+Fix: 1% extra width, which gives 0.42, 0.48 and 0.60 mV at slow, tt and
+fast (comp).
+
+## Mismatch samples voided by the fixed +-1 mV windows
+The first run with samples lost 9 of 12 runs.
+A sample whose offset is beyond 1 mV decides both windows the same way, so
+the latch never flips, the measures outn_up and outp_down find nothing, and
+signoff voids the run.
+Fix: the bench finds the offset first and then centres both windows on it,
+so each decision has 1 mV of overdrive on every sample.
+
+## Offset search lost its bounds
+The bisection kept its bounds in vectors made by let. Every tran makes a new
+current plot, so after the first step the bounds were out of sight
+('&mid: no such variable') and the search ran on empty strings. The same
+thing happened to the found offset after 'destroy all' ('&offset_center: no
+such variable', alterparam with no value).
+Fix: bounds and result live in shell variables (set), which survive new
+plots; they are read as $name, not $&name.
+
+## Comparator bench took 100 s
+The 2 us transient with a 20 ps step ran 101,000 time points, because
+ngspice caps the step at the smaller of tstep and a fiftieth of the span.
+With mismatch samples the row would have cost 100 s a sample.
+Fix: a 0.5 ns step limit (6,600 points, 14 s). On the first-cut comparator
+at tt the times moved by at most 21 ps (t_decide_ns 1.137 to 1.116 ns,
+t_first_ns 22.944 to 22.923 ns) and the powers by 0.2%. The search steps
+use a 1 ns limit, and give the same offset as a 0.2 ns limit (0.776 mV on
+the first cut). A whole run with the search takes about 25 s.
+
+## Comparator power above its budget
+The larger pair and latch raise the comparator's own power from 0.35 to
+0.57 uW at tt (0.42 at slow, 0.70 at fast), against a budget of 0.35 uW. Most
+of it is the channel charge of the 3.6 um2 pair, which is set again at every
+decision; a pair of 3.0 um2 saves about 0.06 uW for about 0.3 mV more sigma.
+The first cut's power row stood at 11.93 of 12 uW, so this change uses up
+that margin until the OTA comes down to its budget. Not fixed; the OTA's lower current keeps the power row met (README).
+
+## Last conversion of every deck lost
+codes.tcl ignored a dvalid pulse that was still high at the end of the file.
+With dvalid rising at the clock fall and falling at the next clock rise,
+the last conversion of every converter deck ends in such a pulse (function:
+dvalid at 61.25 us, file ends at 61.5 us), so every deck would have been one
+conversion short of its count.
+Fix: a pulse still high at the end of the file ends there and is read at
+its middle.
+
+## Setup measured from the wrong transition
+Setup taken as the time from the last dout transition before a dvalid rise
+reads about 1 us when dout changes just after dvalid rises (the last
+transition before the rise is then the previous cycle's), so a swapped edge
+looked like a wide margin.
+Fix: setup runs from the last transition before the pulse's sample point
+(its middle) to the rise, so a late code gives a negative setup
+(tests: 'dout 0.4 ns late', setup_ns = -0.4).
+
+## Step read where the sum gates open
+The first reading took V(tp)-V(tn) at the logic's sum-off edge (s1 fall),
+that is just before the sum gates open. At tt the top nodes moved by
+0.4 to 1.3 mV within 1 ns of that edge, against steps of 6 to 60 mV, so a
+small step read up to about 10% wrong.
+Cause: within 0.5 ns of that edge the comparator resets from its first
+decision, the sum gates open, the sampler's gates open (son falls) and the
+drivers' enable rises (conv rose 0.4 ns after trk fell). No instant between
+them is quiet.
+Fix: the step is read as the comparator clock (xadc.clkc) first rises after
+the sampling edge. The sum has settled by then (the reading 5 ns and 1 ns
+earlier agrees to 1 uV at tt) and nothing else has moved the top nodes.
+The differential charge of the sum switches opening is not in the reading.
+
+## Residue read at the ts rise
+The residue was first read where the logic's ts rises at the end of
+conversion. There the top-switch buffer already moved the top nodes by
+0.2 mV, 1 to 2% of a 10 to 16 mV residue. The control logic then
+changed so that ts rises at the end of conversion only for a skipped copy
+(the FIR cell closes the top switch itself once the reset is open), so the
+edge is gone in a normal conversion.
+Fix: the residue is read as the comparator clock rises for the last time in
+the conversion (the decision on the residue). The kickback of that decision
+returns to within 10 uV of the same level before the top switch closes.
+
+## Input levels that left the residue signs to chance
+A two-level input (+1.325 and -0.775 LSB) gave same-sign residue pairs in two
+of five sums at tt. In a behavioural loop over copy gains 0.8 to
+1.02 and offsets up to 0.1 LSB, no DC level or two-level input (a grid of
+81 by 81 level pairs) kept every
+sum's residues of opposite sign; a DC input at a code edge caught the wrong
+C2 half but let the norm of a sum fall to 0.001 LSB, where any additive
+error dominates.
+Cause: the residue sequence of a second-order loop under a fixed input
+depends chaotically on the copy gain and the offset.
+Fix: the levels are set from reset, where empty write caps make the first
+residues independent of the copy gain: conversion 0 samples a code centre
+(residue near zero), and each later level aims at residues of -a, +a, ...
+(a = 0.2 LSB) for a copy gain of 0.9. In the behavioural loop the wrong C2
+half then errs by at least 67% of the norm in the worst of the sums of
+conversions 3 to 9, and with offsets up to 0.03 LSB no norm falls below
+0.24 LSB. At tt the circuit gave 63 to 88% in every sum (taps at tt with the planted fault).
+A first version of these levels aimed at +a for conversion 0; checked from
+conversion 3, it let the wrong half err by only 5% in the behavioural loop.
+
+## First copy after reset came out short
+At tt the sum of conversion 2 read a tap error of 5.4% against at most
+4.1% in the later sums; its C2a held the copy of conversion 0, the first
+after reset, which kept 0.900 of its residue where the later copies kept
+0.952 to 0.974.
+Cause: not traced. Conversion 0 copies 1.4 us after the run starts from
+zero; the copies from conversion 1 on were steady.
+Fix: the check starts at the sum of conversion 3, and conversion 0 samples
+a code centre, so its short copy adds almost nothing to conversion 1.
