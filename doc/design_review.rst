@@ -7,8 +7,8 @@ loops, and no circuit was simulated then. The table keeps each finding that
 held, with its failing case, its severity, the fix that the design carries (or
 the reason for none), and the test or run that covers it now. Rows 11 to 14
 come from a second reading of the plan, rows 15 to 23 from the review of the
-first transistor cut, and rows 24 to 27 from the review of the revised OTA
-plan.
+first transistor cut, rows 24 to 27 from the review of the revised OTA
+plan, and row 28 from the runs of the revised OTA.
 
 A covering entry names a row of ``signoff/ovelta.limits.toml`` (run by
 ``signoff run signoff/ovelta.toml``), a bench under ``benches/``, or an own
@@ -252,13 +252,29 @@ says so and the item stands in ``signoff/pending``.
        themselves: flying capacitors hold each gate at out minus a stored
        vcm - vbn or vcm - vbp, so the top node settles where the side's
        currents balance, offset included, and the copy returns to it.
-     - Row copy_error on mismatch samples.
+     - Bench ``copy`` (row copy_error) on nominal devices only; on mismatch
+       samples only the three-seed run at tt in ``doc/design_failures.md``
+       (5.37, 10.2 and 5.17%), not in CI.
    * - 27
      - The 6 s budget had no path through tolerances.
      - serious
      - The solver setting stays as in row 22; cost is cut through devices
        and points only (see row 23).
      - As row 23.
+   * - 28
+     - ``ota_loop`` breaks the reset loops at the virtual ground only. The
+       flying level shifts close a second path from each output to its
+       input gates inside ``ovelta_ota``, which stays closed, so
+       ota_reset_pm is the margin of the virtual-ground path with that path
+       closed, not of the whole loop: with flying capacitors 1.5 times
+       larger the figure read 110 instead of 75 deg at tt, and with three
+       times larger the loop gain no longer crossed unity.
+     - serious
+     - None yet. The converter runs settle the reset at every corner
+       (function, dc, taps), which shows no oscillation but no margin.
+       A whole-loop check needs a break inside the cell or a step response
+       in reset.
+     - ``signoff/pending`` (review_reset_loop).
 
 Residue OTA candidates
 ----------------------

@@ -65,7 +65,13 @@ The loaded open-loop gain of the OTA (ota_loop, same run) is 57.0, 58.3 and
 part (1.9% tt, 2.5% slow, 4.2% fast), a settling part (2.8%, 10.7%, 0.5%)
 and a hold part (at most 0.3%): at slow the OTA settles too slowly, at fast
 its gain is too low. In the whole converter the tap check reads a copy part
-of 9.9%, 15.2% and 6.6% and a sum part of at most 1.0%. The planted fault
+of 9.9%, 15.2% and 6.6% and a sum part of at most 1.0%; at tt the worst
+sums are the first ones after reset (conversions 3 and 4) and the later ones
+err by at most 0.93% (taps at tt, run again on the same tree on
+2026-12-22; the analysis and the attempts are in `doc/design_failures.md`).
+ota_reset_pm is the margin of the virtual-ground path only, with the OTA's
+internal flying level-shift path closed (row 28 of `doc/design_review.rst`,
+listed as review_reset_loop). The planted fault
 (the C2 halves' sum gates swapped) raises the tap error to 81 to 88%, but
 it is listed as open because its row fails without it. The crossings of
 the ranges are recorded in `doc/crossings.md`.

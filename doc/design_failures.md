@@ -163,6 +163,54 @@ takes about 7 uA at tt against the 4.5 uA budget. At 85 C the NMOS input's
 gm/gds of 15 holds the gain near 54 dB. The row stands in signoff/pending
 with its best figure until a bias that holds its current at slow, or more
 OTA current with a smaller reference share, is tried.
+Further attempts, each run with `signoff sim signoff/ovelta.toml BENCH
+--corner C` on a copy of the tree with the changed cell (worst error of the
+copy bench, tap check as tap_err_pct; ota_loop at each corner):
+5. Bias levels for more headroom and a higher output level: the PMOS gate
+   and cascode diodes longer (D_P 0.3/4, D_PC 0.15/12 um) and the NMOS
+   replica wider (D_N 1.5/1 instead of 0.56/1 um; the narrow replica sat
+   46 mV above the 10 um input at about the same current density, so the outputs
+   rested 46 mV below vcm and the NMOS cascode had 0.12 V left at -0.17 V
+   at fast). Copy 4.49% at tt, 3.24% at fast (static 4.22 -> 2.75%), but
+   17.39% at slow (static 5.75%: the outputs rose 39 mV there and the PMOS
+   side ran short); tap check 4.60% at tt. With D_PC 0.15/10 and D_N 1/1 um
+   (and the flying capacitors of attempt 6): copy 3.58% at fast, 15.91% at
+   slow; tap check 6.13% at tt, 10.90% at slow. The PMOS cascode keeps only
+   0.21 to 0.26 V at ff 85 C 1.08 V in these variants (0.33 V before).
+   Reverted: the worst corner got worse.
+6. Flying capacitors 1.5 times larger (10 x 10 um): the first copies after
+   reset settle sooner (below), copy 4.77% at tt and 13.85% at slow, tap
+   check 8.12% at tt, 4.25% at fast, 14.08% at slow. With attempt 5's bias
+   as well: tap check met at tt (3.65%) and fast (1.60%), 11.56% at slow
+   with its later sums rising to 11%; copy 19.62% at slow. Three times
+   larger (14.2 x 14.2 um): tap check 6.03% at tt, but ota_loop finds no
+   reset-loop crossing, since it breaks the loop at the virtual ground only
+   (row 28 of doc/design_review.rst). Reverted.
+7. A 2 um tail and reference diode (18/2 and 0.5/2 um) against drain-voltage
+   dependence: 4.36 uA at tt, the copy loop's crossing at slow only 0.92 MHz
+   against 0.88, and the CMFB loop no longer crosses unity in ota_loop (its
+   gate capacitance doubled). A 21/2 um tail found no operating point at tt.
+   Reverted.
+8. Write caps charged to the OTA output during the conversion, an
+   experiment with bench switches in the copy deck (cycles 9 to 16, not
+   built): the worst copy gain went from 0.868 to 0.909 at slow, from 0.952
+   to 0.964 at tt and from 0.955 to 0.957 at fast (its static part stays),
+   and the gain no longer depended on the copy before (at slow the -0.25 LSB
+   copy after a -0.69 LSB one read 1.045 before, 0.928 with the
+   precharge; at tt 0.998 in the copy bench and 0.966). In the copy bench
+   C1 and C2a hold the last delta when their write switches close, so the
+   OTA first has to undo it; in the converter the sum leaves them at the
+   top-node level.
+What these runs show: in the converter (taps) at tt the sums of
+conversions 5 to 9 err by 0.13 to 0.93%, so the steady copy there is
+within the row; the copy bench reads 4.78% because its write caps start at
+the last delta and its conversion ends at the 300 ns limit. At slow the
+sums of conversions 6 to 9 err by 4.6 to 5.4%: a copy window of about 515 ns
+against a settling time constant of about 180 ns (e^-2.85 = 5.8%). The
+0.5% settling budget there needs a time constant of 97 ns, about 1.9 times
+the OTA's gm at slow, which the budget of 4.5 uA at tt does not give with
+this bias (0.61 of the tt current at slow). The row
+stays in signoff/pending with its best figures (4.78 / 13.29 / 4.45%).
 
 ## Switch orders left to races between logic outputs
 Two ordered pairs of the first cut were races between logic outputs: at the
@@ -412,3 +460,12 @@ Cause: not traced. Conversion 0 copies 1.4 us after the run starts from
 zero; the copies from conversion 1 on were steady.
 Fix: the check starts at the sum of conversion 3, and conversion 0 samples
 a code centre, so its short copy adds almost nothing to conversion 1.
+Later runs: the short copies reach further than conversion 0. In the taps
+run at tt the sum of conversion 3 errs by 9.50% and that of conversion 4 by
+4.07%, the later ones by at most 0.93%; at slow the sums of conversions 3
+to 5 err by 14.94, 9.21 and 6.19% and the later ones by 4.6 to 5.4%. The input
+gates' nodes float in both phases and take their charge from the power-up
+state: with flying capacitors three times larger the sum of conversion 4
+erred by 0.04% instead of 4.07%, and that of conversion 3 by 6.03%
+(attempt 6 under "Copy error far above 3%"). Not fixed; row tap_check
+stays in signoff/pending.
