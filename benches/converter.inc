@@ -1,9 +1,10 @@
 * Ovelta whole-converter bench drives
 * Supplies from {vdd}, VREF through 50 Ohm and 1 nH, the clock (1 MHz, high
 * 250 ns = track) with 100 ps edges through a kit inverter, reset pulsed from
-* 0.1 to 0.5 us, inputs inps/inns (set by the deck) through 200 Ohm each, and a kit
-* inverter on every output pin. Conversion n samples at 1.25 + n us and its
-* code comes out with dvalid at 2 + n us.
+* 0.1 to 0.5 us and again for 0.4 us from trst2 (set by the deck, beyond its
+* run where one reset is enough), inputs inps/inns (set by the deck) through
+* 200 Ohm each, and a kit inverter on every output pin. Conversion n samples
+* at 1.25 + n us and its code comes out with dvalid at 2 + n us.
 
 .include ../cells/ovelta.spice
 
@@ -27,7 +28,8 @@ LREF vrefl vref 1n
 * clock and reset through kit inverters
 VCLK clkb 0 PULSE({vdd} 0 1u 100p 100p 250n 1u)
 XCLK clk clkb vdda 0 sg13g2_inv_1
-VRST rstb 0 PWL(0 0 0.1u 0 0.1001u {vdd} 0.5u {vdd} 0.5001u 0)
+VRST rstb 0 PWL(0 0 0.1u 0 0.1001u {vdd} 0.5u {vdd} 0.5001u 0
++ {trst2} 0 {trst2+0.1n} {vdd} {trst2+0.4u} {vdd} {trst2+0.4u+0.1n} 0)
 XRST rst_n rstb vdda 0 sg13g2_inv_1
 
 * input source impedance

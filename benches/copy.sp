@@ -74,17 +74,19 @@ RINP inps inp 200
 RINN inns inn 200
 
 * controls, inverted here and once more by a kit inverter each
-* (sampling edge at 0 of each cycle; end of conversion at 300 ns, where the
-* reset opens and the write switches close, the FIR cell ordering the two;
-* top switch closed at 302 ns; at the clock rise tclk the write switches
-* open, the reset and the gates close, ordered by the cells)
+* (sampling edge at 0 of each cycle; the write switches close at 30 ns, about
+* where the logic closes them at the first comparator rise, and hold C1 and
+* C2a on the OTA outputs at their reset level through the conversion; end
+* of conversion at 300 ns, where the reset opens; top switch closed at
+* 302 ns; at the clock rise tclk the write switches open, the reset and the
+* gates close, ordered by the cells)
 VTS tsb 0 PULSE({vdd} 0 302n 100p 100p {tper-302n} {tper})
 XTS ts tsb vdda 0 sg13g2_inv_1
 VTRK trkb 0 PULSE({vdd} 0 {tclk} 100p 100p {tper-tclk+20n} {tper})
 XTRK trk trkb vdda 0 sg13g2_inv_1
 VCONV convb 0 PULSE({vdd} 0 22n 100p 100p {tclk-22n} {tper})
 XCONV conv convb vdda 0 sg13g2_inv_1
-VWR wrb 0 PULSE({vdd} 0 300n 100p 100p {tclk-300n} {tper})
+VWR wrb 0 PULSE({vdd} 0 30n 100p 100p {tclk-30n} {tper})
 XWR wr wrb vdda 0 sg13g2_inv_1
 VRSTP rstp 0 PULSE(0 {vdd} 300n 100p 100p {tclk-300n} {tper})
 XRST rst rstp vdda 0 sg13g2_inv_1

@@ -1,6 +1,8 @@
 Ovelta dc: 104 cycles at half of positive full scale
 * +0.5 V differential; codes.tcl averages the last 100 conversions.
 
+* one reset only: the second pulse lies beyond the run
+.param trst2=1
 .include converter.inc
 
 * +0.5 V differential, CM 0.5 V

@@ -2,6 +2,8 @@ Ovelta function: both ends of the -1 dBFS range
 * +0.89 V for conversions 0..15, -0.89 V for 16..31; codes.tcl averages the
 * last 12 of each.
 
+* one reset only: the second pulse lies beyond the run
+.param trst2=1
 .include converter.inc
 
 * +-0.89 V differential, CM 0.5 V

@@ -1,6 +1,8 @@
 Ovelta function_tt: five-level DC staircase at typical
 * Level k holds conversions 12k..12k+11; codes.tcl averages the last 8.
 
+* one reset only: the second pulse lies beyond the run
+.param trst2=1
 .include converter.inc
 
 * staircase -0.85, -0.45, 0, +0.45, +0.85 V differential, CM 0.5 V

@@ -28,8 +28,9 @@ RINN inns inn 200
 * Cycle 0 (0 to 1 us) warms up. Sampling edges at 1 and 2 us, end of
 * conversion at 1.3 and 2.3 us, clock rises at 1.75 and 2.75 us. With a copy
 * the logic leaves ts low until the clock rise and the FIR cell closes the
-* top switch itself. In cycle 2 the sampler's trk falls 1 ns before the sum
-* commands.
+* top switch itself. The write commands rise as the sum commands fall, as
+* the logic makes them at the first comparator rise. In cycle 2 the
+* sampler's trk falls 1 ns before the sum commands.
 VTS tsb 0 PWL(0 0 {tper} 0 {tper+0.1n} {vdd} {tper+tclk} {vdd} {tper+tclk+0.1n} 0
 + {2*tper} 0 {2*tper+0.1n} {vdd} {2*tper+tclk} {vdd} {2*tper+tclk+0.1n} 0)
 XTS ts tsb vdda 0 sg13g2_inv_1
@@ -37,9 +38,9 @@ VRST rstp 0 PWL(0 0 {teoc} 0 {teoc+0.1n} {vdd} {tclk} {vdd} {tclk+0.1n} 0
 + {tper+teoc} 0 {tper+teoc+0.1n} {vdd} {tper+tclk} {vdd} {tper+tclk+0.1n} 0
 + {2*tper+teoc} 0 {2*tper+teoc+0.1n} {vdd} {2*tper+tclk} {vdd} {2*tper+tclk+0.1n} 0)
 XRST rst rstp vdda 0 sg13g2_inv_1
-VWR wrb 0 PWL(0 {vdd} {teoc} {vdd} {teoc+0.1n} 0 {tclk} 0 {tclk+0.1n} {vdd}
-+ {tper+teoc} {vdd} {tper+teoc+0.1n} 0 {tper+tclk} 0 {tper+tclk+0.1n} {vdd}
-+ {2*tper+teoc} {vdd} {2*tper+teoc+0.1n} 0 {2*tper+tclk} 0 {2*tper+tclk+0.1n} {vdd})
+VWR wrb 0 PWL(0 {vdd} {tsum} {vdd} {tsum+0.1n} 0 {tclk} 0 {tclk+0.1n} {vdd}
++ {tper+tsum} {vdd} {tper+tsum+0.1n} 0 {tper+tclk} 0 {tper+tclk+0.1n} {vdd}
++ {2*tper+tsum} {vdd} {2*tper+tsum+0.1n} 0 {2*tper+tclk} 0 {2*tper+tclk+0.1n} {vdd})
 XWR wr wrb vdda 0 sg13g2_inv_1
 VSUM sumb 0 PWL(0 {vdd} {tper} {vdd} {tper+0.1n} 0 {tper+tsum} 0 {tper+tsum+0.1n} {vdd}
 + {2*tper} {vdd} {2*tper+0.1n} 0 {2*tper+tsum} 0 {2*tper+tsum+0.1n} {vdd})
@@ -101,7 +102,7 @@ let drive = drive_n*(drive_n ge drive_p) + drive_p*(drive_p gt drive_n)
 
 * margins in both commanded cycles
 let eoc_reset_top_ns = 1e9
-let eoc_reset_write_ns = 1e9
+let edge_sum_write_ns = 1e9
 let edge_top_sum_ns = 1e9
 let edge_sum_track_ns = 1e9
 let rise_write_reset_ns = 1e9
@@ -112,20 +113,13 @@ foreach k 1 2
   let t_eoc = $k*1u + 280n
   let t_rise = $k*1u + 740n
 
-  * end of conversion: reset off, then top switch and write switches on
+  * end of conversion: reset off, then top switch on
   meas tran reset_off$k when reset=0 fall=1 td=$&t_eoc
   meas tran top_on$k when top=0 rise=1 td=$&t_eoc
-  meas tran write1_on$k when write1=0 rise=1 td=$&t_eoc
-  meas tran write2_on$k when write2=0 rise=1 td=$&t_eoc
   let m = 1e9*(top_on$k - reset_off$k)
   echo "cycle $k: reset off to top switch on $&m ns"
   if m < eoc_reset_top_ns
     let eoc_reset_top_ns = m
-  end
-  let m = 1e9*(min(write1_on$k, write2_on$k) - reset_off$k)
-  echo "cycle $k: reset off to write switch on $&m ns"
-  if m < eoc_reset_write_ns
-    let eoc_reset_write_ns = m
   end
 
   * sampling edge: top switch off, sums on; sums off, then sampler opens
@@ -144,6 +138,16 @@ foreach k 1 2
   echo "cycle $k: sum off to sampler open $&m ns"
   if m < edge_sum_track_ns
     let edge_sum_track_ns = m
+  end
+
+  * end of the sum: sums off, then write switches on (the caps charge on
+  * the OTA outputs through the conversion)
+  meas tran write1_on$k when write1=0 rise=1 td=$&t_edge
+  meas tran write2_on$k when write2=0 rise=1 td=$&t_edge
+  let m = 1e9*(min(write1_on$k, write2_on$k) - max(sum1_off$k, sum2_off$k))
+  echo "cycle $k: sum off to write switch on $&m ns"
+  if m < edge_sum_write_ns
+    let edge_sum_write_ns = m
   end
 
   * clock rise: write switches and drivers off, then reset and sampler on
@@ -172,13 +176,13 @@ end
 
 * report each pair and the smallest
 echo "eoc_reset_top_ns = $&eoc_reset_top_ns"
-echo "eoc_reset_write_ns = $&eoc_reset_write_ns"
+echo "edge_sum_write_ns = $&edge_sum_write_ns"
 echo "edge_top_sum_ns = $&edge_top_sum_ns"
 echo "edge_sum_track_ns = $&edge_sum_track_ns"
 echo "rise_write_reset_ns = $&rise_write_reset_ns"
 echo "rise_write_track_ns = $&rise_write_track_ns"
 echo "rise_drive_track_ns = $&rise_drive_track_ns"
-let margin_ns = min(eoc_reset_top_ns, eoc_reset_write_ns)
+let margin_ns = min(eoc_reset_top_ns, edge_sum_write_ns)
 let margin_ns = min(margin_ns, edge_top_sum_ns)
 let margin_ns = min(margin_ns, edge_sum_track_ns)
 let margin_ns = min(margin_ns, rise_write_reset_ns)

@@ -55,7 +55,8 @@ XCW top bot cparasitic c=24f
 * tp/tn. Controls (FIR: ts rst s1 s2a s2b w1 w2a w2b, OTA: rst):
 *   copy:  top switch on, reset off, C1 and C2a written (w1 = w2a = 1)
 *   track: top switch on, reset on, no write (unity reset with the top node)
-*   conv:  top switch off, reset on, no write (unity reset alone)
+*   conv:  top switch off, reset on, C1 and C2a on the outputs (w1 = w2a = 1:
+*          the write caps charge to the reset level through the conversion)
 * The loop is broken between the FIR's virtual ground node (xp, xn) and the
 * OTA's input (gp, gn).
 * DC levels of the charge-storing nodes (an .ac needs an operating point,
@@ -110,7 +111,7 @@ XB_conv ibn_conv vcm_conv vdda 0 ovelta_bias
 VM_conv vdda vdo_conv 0
 VR_conv rst_conv 0 {vdd}
 XO_conv gp_conv gn_conv outp_conv outn_conv rst_conv vcm_conv ibn_conv vdo_conv 0 ovelta_ota
-XF_conv tp_conv tn_conv xp_conv xn_conv outp_conv outn_conv 0 rst_conv 0 0 0 0 0 0 son_conv vdda 0 ovelta_fir
+XF_conv tp_conv tn_conv xp_conv xn_conv outp_conv outn_conv 0 rst_conv 0 0 0 vdda vdda 0 son_conv vdda 0 ovelta_fir
 XTP_conv tp_conv 0 cdac_load
 XTN_conv tn_conv 0 cdac_load
 VIP_conv xp_conv gp_conv dc 0 ac {av}
@@ -169,7 +170,11 @@ LVG_copy_n xn_copy outn_copy 1e12
 LCM_copy xo_copy.cmfb xo_copy.pb 1e12
 * start the Newton solve near the output window (the copy instance has a
 * second, railed solution)
-.nodeset v(outp_copy)=0.45 v(outn_copy)=0.45
+* the FIR's reset gate holds itself closed while the write switches are on
+* (conv state), so the operating point is told which of its two states the
+* switching leaves it in, along that gate's chain and outputs
+.nodeset v(outp_copy)=0.45 v(outn_copy)=0.45 v(xf_conv.rstx)={vdd} v(xf_conv.rstxb)=0
++ v(xf_conv.rstn)=0 v(xf_conv.rstg)={vdd} v(xf_conv.wnone)=0 v(outp_conv)=0.45 v(outn_conv)=0.45
 
 .control
 set num_threads=1

@@ -2,6 +2,8 @@ Ovelta power: analog supply plus reference at 1 MS/s
 * -1 dBFS (0.891 V) 5 kHz sine; power averaged over conversions 4..23, from
 * the clock rise at 5 us to the one at 25 us.
 
+* one reset only: the second pulse lies beyond the run
+.param trst2=1
 .include converter.inc
 
 * -1 dBFS differential sine, CM 0.5 V

@@ -5,9 +5,9 @@ Ovelta taps: top-node step of each sum against the residues
 * left on the top nodes and c1 = 2 c2 = 1.9895 are the design taps. taps.tcl
 * finds the instants from the logic's controls and prints the worst tap
 * error of the sums of conversions 3 to 9. Conversions 0 and 1 find C1 and
-* C2 marked empty after reset. The sum of conversion 2 is left out too: its
-* C2a holds the first copy after reset, which came out 5 to 7% shorter than
-* the later copies at tt.
+* C2 marked empty after reset. The sum of conversion 2 is left out too, as
+* in the first cut, whose first copy after power-up came out 5 to 7% shorter
+* than the later copies at tt.
 *
 * The step and the residue share one scale. The copy pulls the whole top
 * node (C_T = C_dac + C_p) back to the virtual ground, so C_F takes the
@@ -17,6 +17,13 @@ Ovelta taps: top-node step of each sum against the residues
 * architecture's tap. Referred to the input, step and residue would both
 * gain the factor C_T/C_dac.
 
+* The OTA starts from power-up: the charges on its floating input-gate nodes
+* reach their steady values over about five copies (the sums of
+* conversions 3 and 4 after power-up err by several percent, see the design
+* failures), which a logic reset does not undo. So the deck converts five
+* cycles first (four copies), pulses the logic reset at 5.1 to 5.5 us, and
+* checks the conversions after that reset: conversion 0 samples at 6.25 us.
+.param trst2=5.1u toff=5u
 .include converter.inc
 
 * inputs for residues of alternating sign
@@ -29,30 +36,33 @@ Ovelta taps: top-node step of each sum against the residues
 * with copy gains 0.8 to 1.02 and offsets up to 0.1 LSB, a FIR that sums the
 * C2 written one conversion ago errs in its worst sum of conversions 3 to 9
 * by at least 67% of the norm that taps.tcl uses; with offsets up to
-* 0.03 LSB that norm stays above 0.24 LSB in every sum.
+* 0.03 LSB that norm stays above 0.24 LSB in every sum. The warm-up
+* conversions before the reset see x0.
 .param lsb={2*vref/32} a=0.2 gd=0.9 c2d=0.99475 c1d={2*c2d}
 .param x0={0.5*lsb} x1={(0.5-a)*lsb} x2={(0.5+a+gd*c1d*a)*lsb}
 .param xodd={(0.5-a-gd*(c1d+c2d)*a)*lsb} xeven={(0.5+a+gd*(c1d+c2d)*a)*lsb}
 
-* level n from n + 0.6 us, while conversion n-1 copies
-VINP inps 0 PWL(0 {0.5+x0/2} 1.6u {0.5+x0/2} 1.61u {0.5+x1/2}
-+ 2.6u {0.5+x1/2} 2.61u {0.5+x2/2} 3.6u {0.5+x2/2} 3.61u {0.5+xodd/2}
-+ 4.6u {0.5+xodd/2} 4.61u {0.5+xeven/2} 5.6u {0.5+xeven/2} 5.61u {0.5+xodd/2}
-+ 6.6u {0.5+xodd/2} 6.61u {0.5+xeven/2} 7.6u {0.5+xeven/2} 7.61u {0.5+xodd/2}
-+ 8.6u {0.5+xodd/2} 8.61u {0.5+xeven/2} 9.6u {0.5+xeven/2} 9.61u {0.5+xodd/2})
-VINN inns 0 PWL(0 {0.5-x0/2} 1.6u {0.5-x0/2} 1.61u {0.5-x1/2}
-+ 2.6u {0.5-x1/2} 2.61u {0.5-x2/2} 3.6u {0.5-x2/2} 3.61u {0.5-xodd/2}
-+ 4.6u {0.5-xodd/2} 4.61u {0.5-xeven/2} 5.6u {0.5-xeven/2} 5.61u {0.5-xodd/2}
-+ 6.6u {0.5-xodd/2} 6.61u {0.5-xeven/2} 7.6u {0.5-xeven/2} 7.61u {0.5-xodd/2}
-+ 8.6u {0.5-xodd/2} 8.61u {0.5-xeven/2} 9.6u {0.5-xeven/2} 9.61u {0.5-xodd/2})
+* level n from toff + n + 0.6 us, while conversion n-1 copies
+VINP inps 0 PWL(0 {0.5+x0/2} {toff+1.6u} {0.5+x0/2} {toff+1.61u} {0.5+x1/2}
++ {toff+2.6u} {0.5+x1/2} {toff+2.61u} {0.5+x2/2} {toff+3.6u} {0.5+x2/2} {toff+3.61u} {0.5+xodd/2}
++ {toff+4.6u} {0.5+xodd/2} {toff+4.61u} {0.5+xeven/2} {toff+5.6u} {0.5+xeven/2} {toff+5.61u} {0.5+xodd/2}
++ {toff+6.6u} {0.5+xodd/2} {toff+6.61u} {0.5+xeven/2} {toff+7.6u} {0.5+xeven/2} {toff+7.61u} {0.5+xodd/2}
++ {toff+8.6u} {0.5+xodd/2} {toff+8.61u} {0.5+xeven/2} {toff+9.6u} {0.5+xeven/2} {toff+9.61u} {0.5+xodd/2})
+VINN inns 0 PWL(0 {0.5-x0/2} {toff+1.6u} {0.5-x0/2} {toff+1.61u} {0.5-x1/2}
++ {toff+2.6u} {0.5-x1/2} {toff+2.61u} {0.5-x2/2} {toff+3.6u} {0.5-x2/2} {toff+3.61u} {0.5-xodd/2}
++ {toff+4.6u} {0.5-xodd/2} {toff+4.61u} {0.5-xeven/2} {toff+5.6u} {0.5-xeven/2} {toff+5.61u} {0.5-xodd/2}
++ {toff+6.6u} {0.5-xodd/2} {toff+6.61u} {0.5-xeven/2} {toff+7.6u} {0.5-xeven/2} {toff+7.61u} {0.5-xodd/2}
++ {toff+8.6u} {0.5-xodd/2} {toff+8.61u} {0.5-xeven/2} {toff+9.6u} {0.5-xeven/2} {toff+9.61u} {0.5-xodd/2})
 
-* run to the first comparison of conversion 9, sampled at 10.25 us
+* run to the first comparison of conversion 9, sampled at 15.25 us; the
+* data start at 5.6 us, after the reset, so that taps.tcl counts the
+* conversions from that reset
 .control
 set num_threads=1
 save v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
 + v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an)
 + v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)
-tran 1n 10.35u 0 2n uic
+tran 1n 15.35u 5.6u 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata taps.dat v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)

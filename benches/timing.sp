@@ -4,6 +4,8 @@ Ovelta timing: sampling edge to the residue switch settled
 * clock fall at the clk pin to the first time after it that the P-side
 * residue plate is within 1 mV of VREF.
 
+* one reset only: the second pulse lies beyond the run
+.param trst2=1
 .include converter.inc
 
 * code edges 0, +1, -3, +7 LSB, two conversions each

@@ -13,8 +13,8 @@
 * mode at its reset level.
 * Headroom (V_DS or V_SD, slow / ff 85 C 1.08 V, at the reset level from
 * ota_loop; the output swings about +-0.2 V across the cascodes) in the
-* comment of each stacked device. Current (whole cell, ota_loop): 2.37 uA
-* slow, 3.89 uA tt, 6.52 uA fast, 5.71 uA at ff 85 C 1.08 V.
+* comment of each stacked device. Current (whole cell, ota_loop): 2.80 uA
+* slow, 4.41 uA tt, 7.23 uA fast, 6.31 uA at ff 85 C 1.08 V.
 .subckt ovelta_ota vgp vgn outp outn rst vcm ibn vdda vss
 
 * buffer rst: rstb = not rst, rsth = rst
@@ -23,8 +23,10 @@ XI1P rstb rst vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XI2N rsth rstb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI2P rsth rstb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bias: 100 nA branches mirrored from ibn (200 nA on 1u/2u)
-XB1 pb ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bias: 100 nA branches mirrored from ibn (200 nA on 1u/2u); the tail's
+* branch 116 nA, which puts the cell at the 4.5 uA budget at tt for the most
+* gm at slow
+XB1 pb ibn vss vss sg13_lv_nmos w=0.58u l=2u as=0.197p ad=0.197p ps=1.74u pd=1.74u
 XB2 vbp ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB3 vbpc ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * tail reference diode, 1/36 of the tail
@@ -41,22 +43,22 @@ XDN vbn vbn vss vss sg13_lv_nmos w=0.56u l=1u as=0.19p ad=0.19p ps=1.8u pd=1.8u
 * NMOS cascode gate: V_GS of the cascode plus about 0.15 V
 XDNC vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* shared PMOS tail, 3.1 uA at tt (36 times its reference), gate driven by the CMFB
-XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ V_SD 0.12 / 0.16 (common mode only)
+* shared PMOS tail, 3.7 uA at tt (36 times its reference), gate driven by the CMFB
+XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ V_SD 0.11 / 0.16 (common mode only)
 
 * P side stack
 * The NMOS cascodes are 3 um long: their source node's pole sets the reset
 * loop's phase margin with the top node detached (4 um gave 37.7 deg at fast,
 * 3 um gives 53.3), and 2 um left ota_loop without an operating point at slow.
-XPIp pdp pgp sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
+XPIp pdp pgp sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.16
 XPCp outp vbpc pdp vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
-XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
+XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.33 / 0.28 at reset, 0.13 / 0.08 at -0.2 V
+XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.14 / 0.15
 * N side stack
-XPIn pdn pgn sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.17
+XPIn pdn pgn sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.16
 XPCn outn vbpc pdn vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.34 / 0.30 at reset, 0.14 / 0.10 at -0.2 V
-XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.13 / 0.13
+XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.33 / 0.28 at reset, 0.13 / 0.08 at -0.2 V
+XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.14 / 0.15
 
 * coupling capacitors from the virtual grounds, about 180 fF each
 XCNp vgp ngp cap_cmim w=11u l=11u

@@ -8,7 +8,7 @@ held, with its failing case, its severity, the fix that the design carries (or
 the reason for none), and the test or run that covers it now. Rows 11 to 14
 come from a second reading of the plan, rows 15 to 23 from the review of the
 first transistor cut, rows 24 to 27 from the review of the revised OTA
-plan, and row 28 from the runs of the revised OTA.
+plan, and rows 28 to 30 from the runs of the revised OTA.
 
 A covering entry names a row of ``signoff/ovelta.limits.toml`` (run by
 ``signoff run signoff/ovelta.toml``), a bench under ``benches/``, or an own
@@ -234,10 +234,13 @@ says so and the item stands in ``signoff/pending``.
      - An OTA gm of 80 uS gives 1.2 to 1.4% settling at slow with wcs
        capacitors.
      - serious
-     - Not reached: the OTA gives about 46 uS at the virtual ground at
-       slow, because the constant-gm bias carries 0.73 of its tt current
-       there and the coupling capacitors keep 0.8 to 0.87 of the gm.
-     - Row copy_error at slow (settling part printed).
+     - Not reached: the copy loop crosses at 1.01 MHz at slow (1.42 MHz at
+       tt) with the OTA at 4.41 uA at tt, because the constant-gm bias
+       carries 0.63 of the cell's tt current there and the coupling
+       capacitors keep 0.8 to 0.87 of the gm; the copy's settling part at
+       slow is 4.5%.
+     - Row copy_error at slow (settling part printed); listed in
+       ``signoff/pending``.
    * - 25
      - Per-side PMOS tails would leave the PMOS inputs no differential gm.
      - serious
@@ -275,6 +278,33 @@ says so and the item stands in ``signoff/pending``.
        A whole-loop check needs a break inside the cell or a step response
        in reset.
      - ``signoff/pending`` (review_reset_loop).
+   * - 29
+     - The write switches closed at the end of conversion onto C1 and C2a
+       that still held the last delta (copy bench) or the top-node level
+       left by the sum (converter), so the copy first undid that charge and
+       its gain depended on the signal before: at slow a -0.25 LSB copy read
+       1.045 after a -0.69 LSB one against 0.87 to 0.90 otherwise.
+     - serious
+     - The write switches close at the first comparator rise, once every
+       sum switch is open (FIR interlock on the sum-on level), so the caps
+       charge to the OTA's reset level through the conversion; the reset
+       gate closes only once every write switch is open at the clock rise
+       and holds itself while the caps charge.
+     - Bench ``copy`` (both orders, gain per copy); row switch_order (sum
+       off to write on, write off to reset on);
+       ``tests/ctrl/tb_ovelta_ctrl.sv`` (write switches at the first rise,
+       reset released only with them closed).
+   * - 30
+     - The OTA's floating input-gate nodes take their charge from the
+       power-up state and settle over about five copies, so the first sums
+       after power-up err by up to 9.5% (tt) and 14.9% (slow); the taps deck
+       reset the logic at power-up and so mixed this transient into a row
+       about the taps after reset.
+     - minor
+     - A logic reset leaves those charges alone. The taps deck converts four
+       cycles after power-up, then resets the logic and checks the sums
+       after that reset; the power-up transient is stated in the README.
+     - Row tap_check (every corner).
 
 Residue OTA candidates
 ----------------------

@@ -118,22 +118,20 @@ module ovelta_ctrl (
       copied <= ~skip;
     end
 
-  // Close write switches and release OTA reset at end of conversion
-  // One register drives both w1 and rst, so the reset opens exactly when the
-  // write switches close; the FIR cell opens its reset gate first. The C2
-  // halves have own registers, because sel toggles on the clk rise that
-  // clears them.
-  logic sel, write1, write2a, write2b;
+  // Charge the write caps, then release the OTA reset for the copy
+  // From the end of the sum to the clk rise the write switches hold C1 and
+  // C2[sel] on the OTA outputs, which rest at their reset level through the
+  // conversion, so each copy starts from the same charge on its caps, not
+  // from what the sum left there; the FIR cell closes a write switch only
+  // once every sum switch is open. One register releases the OTA reset at
+  // the end of conversion unless the copy is skipped, and a skipped copy
+  // leaves the caps at the reset level. sel toggles at the clk rise that
+  // takes charge low, after clk itself has taken it low.
+  logic sel, copying, charge;
+  assign charge = rst_n & live & ~clk & step[1];
   always_ff @(posedge cmp_valid or posedge convert_clear)
-    if (convert_clear) begin
-      write1  <= 1'b0;
-      write2a <= 1'b0;
-      write2b <= 1'b0;
-    end else if (converting && eoc) begin
-      write1  <= ~skip;
-      write2a <= ~skip & ~sel;
-      write2b <= ~skip & sel;
-    end
+    if (convert_clear)           copying <= 1'b0;
+    else if (converting && eoc) copying <= ~skip;
 
   // Toggle ping-pong select and register output code
   // fresh marks a clk rise that loaded dout.
@@ -172,9 +170,9 @@ module ovelta_ctrl (
     else        seen <= mark;
 
   // Mark write caps empty
-  // A cap that missed its copy holds either unknown charge (after reset) or
-  // the level left by its last sum, so it stays out of its next sum, which
-  // gives delta = 0. The marks follow the copy of the ending cycle at clk
+  // A cap that missed its copy holds unknown charge (after reset), the OTA's
+  // reset level (a skipped copy) or a partial charge (an unfinished
+  // conversion), so it stays out of its next sum, which gives delta = 0. The marks follow the copy of the ending cycle at clk
   // rise: a skipped copy and an unfinished conversion both leave C1 and
   // C2[sel] empty, a made copy fills them.
   logic empty1, empty2a, empty2b;
@@ -192,24 +190,23 @@ module ovelta_ctrl (
   // Decode outputs
   // At the end of a conversion with a copy the FIR cell closes the top switch
   // itself once the OTA reset is fully open, so ts rises there only for a
-  // skipped copy, whose reset stays closed. en, ts and the sum switches see
-  // clk and rst_n themselves: each reaches
-  // the gate before the register clear it causes, so a clearing register
-  // cannot glitch them, and sel and the marks only change after ~clk has
-  // already closed the sum gates. dvalid sees rst_n itself for the same
-  // reason: a reset can clear mark and seen together; every other output is
-  // one register.
+  // skipped copy, whose reset stays closed. en, ts, the sum and the write
+  // switches see clk and rst_n themselves: each reaches the gate before the
+  // register clear it causes, so a clearing register cannot glitch them, and
+  // sel and the marks only change after ~clk has already opened the sum and
+  // write gates. dvalid sees rst_n itself for the same reason: a reset can
+  // clear mark and seen together; every other output is one register.
   assign trk    = ~step[1];
   assign conv   = fall1;
   assign en     = rst_n & live & ~clk & ~step[7];
-  assign ts     = clk | (fall7 & ~write1) | ~live | ~rst_n;
-  assign rst    = ~write1;
+  assign ts     = clk | (fall7 & ~copying) | ~live | ~rst_n;
+  assign rst    = ~copying;
   assign s1     = sum_phase & ~empty1;
   assign s2a    = sum_phase & ~sel & ~empty2a;
   assign s2b    = sum_phase & sel & ~empty2b;
-  assign w1     = write1;
-  assign w2a    = write2a;
-  assign w2b    = write2b;
+  assign w1     = charge;
+  assign w2a    = charge & ~sel;
+  assign w2b    = charge & sel;
   assign dvalid = rst_n & (mark ^ seen);
 
   // Pack outputs

@@ -152,7 +152,7 @@ module tb_ovelta_ctrl;
     check(!(sum_on && ts), "sum switches never closed with the top switch");
     check(!(sum_on && write_on), "sum and write switches never closed together");
     check(!(s2a && s2b) && !(w2a && w2b), "one C2 half at a time");
-    check(!(write_on && rst), "write switches never closed with the OTA reset");
+    check(rst || write_on, "OTA reset open only with the write switches closed");
   endtask
 
   task automatic reset_reference;
@@ -219,6 +219,7 @@ module tb_ovelta_ctrl;
       e_k++;
       if (e_k == 1) begin
         e_s1 = 0; e_s2a = 0; e_s2b = 0; e_trk = 0;
+        e_w1 = 1; e_w2a = ~e_sel; e_w2b = e_sel;
         e_dp = 6'b100000; e_dn = 6'b011111;
       end else if (e_k <= 6) begin
         i = 7 - e_k;
@@ -231,9 +232,7 @@ module tb_ovelta_ctrl;
         e_done = 1;
         e_en = 0;
         e_skip = is_end(e_code) && (e_history >= 2);
-        if (!e_skip) begin
-          e_rst = 0; e_w1 = 1; e_w2a = ~e_sel; e_w2b = e_sel;
-        end
+        if (!e_skip) e_rst = 0;
         mark_caps(e_skip);
       end
     end
@@ -333,18 +332,22 @@ module tb_ovelta_ctrl;
     #0.1 check(!trk && t_trk_fall < t_conv_rise, "drivers turn on at an event after the TGs opened");
   end
 
-  // Check the copy window
-  // The write switches close and the OTA reset opens together at the seventh
-  // comparator rise; both return at clk rise, with the TGs and drivers.
+  // Check the charge and copy window
+  // The write switches close as the sum ends, at the first comparator rise,
+  // and hold the caps on the OTA outputs through the conversion; the OTA
+  // reset opens at the seventh rise; both return at clk rise, with the TGs
+  // and drivers.
   always @(posedge write_on) begin
     #0.05;
-    check(clk === 1'b0 && t_eoc == t_write_rise, "write switches close only at the seventh comparator rise");
-    check(w1 && (w2a ^ w2b), "C1 and one C2 half written together");
-    check(!rst && t_rst_fall == t_write_rise, "OTA reset released at the event that closes the write switches");
+    check(clk === 1'b0 && k_now == 1 && t_sum_fall <= t_write_rise && !sum_on,
+          "write switches close only at the first comparator rise, once the sum has ended");
+    check(w1 && (w2a ^ w2b), "C1 and one C2 half charged together");
+    check(rst, "OTA reset still closed while the write caps charge");
   end
 
   always @(negedge rst) if (rst_n) begin
-    #0.05 check(write_on && t_write_rise == t_rst_fall, "OTA reset released only as the write switches close");
+    #0.05 check(write_on && clk === 1'b0 && t_eoc == t_rst_fall && t_write_rise < t_rst_fall,
+                "OTA reset released only at the seventh comparator rise, with the write caps on");
   end
 
   always @(posedge rst) if (rst_n) begin
@@ -361,6 +364,8 @@ module tb_ovelta_ctrl;
   end
 
   // Record sums and copies per cycle
+  // A cycle whose conversion starts charges C1 and C2[sel]; it writes them
+  // (a copy) only if it also releases the OTA reset.
   logic r_sum1, r_sum2a, r_sum2b, r_write1, r_write2a, r_write2b, r_release;
   always @(posedge s1)  r_sum1 = 1;
   always @(posedge s2a) r_sum2a = 1;
@@ -447,18 +452,18 @@ module tb_ovelta_ctrl;
     check(r_sum2a === want_sum2a && r_sum2b === want_sum2b,
           $sformatf("cycle %0d: sum uses %s, want %s", cycle, sum_name(0, r_sum2a, r_sum2b),
                     sum_name(0, want_sum2a, want_sum2b)));
-    check(r_write1 === want_copy, $sformatf("cycle %0d: C1 %s", cycle, pick(want_copy, "written", "not written")));
-    check(r_write2a === (want_copy && !c_half) && r_write2b === (want_copy && c_half),
-          $sformatf("cycle %0d: C2%s %s, other half untouched", cycle, pick(c_half, "b", "a"),
-                    pick(want_copy, "written", "not written")));
+    check(r_write1 === 1'b1, $sformatf("cycle %0d: C1 on the OTA outputs in the conversion", cycle));
+    check(r_write2a === !c_half && r_write2b === c_half,
+          $sformatf("cycle %0d: C2%s on the OTA outputs in the conversion, other half untouched", cycle,
+                    pick(c_half, "b", "a")));
     check(r_release === want_copy, $sformatf("cycle %0d: OTA reset %s", cycle,
                                               pick(want_copy, "released for the copy", "held")));
     if (expect_done)
       $display("cycle %0d: input %6.3f LSB, code %2d, C2 half %s, sum %0scopy %0s", cycle, level, dout,
-               pick(c_half, "b", "a"), sum_name(r_sum1, r_sum2a, r_sum2b), pick(r_write1, "made", "skipped"));
+               pick(c_half, "b", "a"), sum_name(r_sum1, r_sum2a, r_sum2b), pick(r_release, "made", "skipped"));
     else
       $display("cycle %0d: incomplete conversion, dvalid %b, C2 half %s, sum %0scopy %0s", cycle, dvalid,
-               pick(c_half, "b", "a"), sum_name(r_sum1, r_sum2a, r_sum2b), pick(r_write1, "made", "none"));
+               pick(c_half, "b", "a"), sum_name(r_sum1, r_sum2a, r_sum2b), pick(r_release, "made", "none"));
 
     // Update cap contents
     c_full1 = want_copy;
@@ -585,7 +590,7 @@ module tb_ovelta_ctrl;
     #0.3;
     check(dvalid === 1'b0 && en === 1'b0, "no dvalid and no comparator clock at the first clk rise after reset");
     want_pulse = 0;
-    check(!r_write1 && !r_write2a && !r_write2b && !r_release, "no copy in the cycle cut by reset");
+    check(!r_release, "no copy in the cycle cut by reset");
     reset_cycle_view();
     cycle++;
     run_cycle(27.5, 1);

@@ -21,7 +21,7 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
                  ovelta_comp <------+------> ovelta_fir: top switch, C_F, C1,
                  (StrongARM)        |        C2a, C2b, write and sum switches
                       | valid       |             | virtual grounds, outputs
-                 ovelta_sarclk      |        ovelta_ota (current reuse, SC CMFB)
+                 ovelta_sarclk      |        ovelta_ota (telescopic, reset CMFB)
                       |             |             | ibn, vcm
                  rtl/ovelta_ctrl.sv (d_cosim)  ovelta_bias (constant gm)
                       |
