@@ -2,8 +2,11 @@ Ovelta copy: residue copy error on the write caps
 * Sampler, drivers, CDAC, FIR, OTA and bias with their own buffered controls,
 * driven by bench edges through kit inverters. Each cycle samples
 * x = 0.5 LSB + r and converts the mid-scale code 16 with the residue switch
-* on, so the top nodes hold r; the copy writes delta = (C_dac/C_F) r = 8 r on
-* C1 and C2a, and the held value is read just before the next sampling edge.
+* on, so the top nodes hold r; the copy writes delta = 8 r on C1 and C2a, and
+* the held value is read just before the next sampling edge. 8 r is the delta
+* that the taps are sized for: C_F is drawn 4.8% below C_dac/8, so that the
+* OTA's finite gain and settling bring the copy back to 8 r between the
+* corners (ovelta_fir).
 * Nine warm-up conversions come first (the CMFB and the OTA's flying level
 * shift settle from power-up), then residues of +-0.25 LSB, +-0.5 LSB and
 * +-(0.5 LSB + 12 mV, 3 sigma of the 4 mV comparator offset limit), each
@@ -12,7 +15,8 @@ Ovelta copy: residue copy error on the write caps
 * q = 0.25 LSB, h = 0.5 LSB, x = 0.5 LSB + 12 mV, 1/2 first/second order);
 * err_pct is the worst over all of them. A second run with 2 us cycles
 * (1.45 us copy) gives the settled value, which splits the error into
-* static, settling and hold parts.
+* static, settling and hold parts; the static part is the settled gain's
+* distance from 8, so it holds the trim of C_F as well as the OTA's loss.
 
 .param tper=1u tclk=750n long=0
 .options reltol=1e-4 chgtol=1e-15 rshunt=1e12

@@ -10,6 +10,16 @@ OTA loop gain in copy and reset
 * (hold); shorting the outputs kills the loop, so T = Z_open/Z_closed - 1.
 .param oi=0 hold=1e-21
 
+* Whole reset loops. Every path of a reset loop leaves from the OTA output:
+* through the FIR's reset switch to the virtual ground and its coupling
+* capacitors, and through the flying level shifts inside the OTA, and both
+* return through the input gates. So the whole loop is read at the outputs
+* by Blackman's formula as for the CMFB: a test current (ri, rsense = -1
+* differential, +1 common mode) into the outputs of the reset instances
+* sees Z_closed, and Z_open with the four input gates held by huge
+* capacitors to vss (ghold), which kills every path; T = Z_open/Z_closed - 1.
+.param ri=0 rsense=-1 ghold=1e-21
+
 * CDAC top plate, 32 units and 24 fF of wiring
 .subckt cdac_load top bot
 XU1 top bot cap_cmim w=4.4u l=4.4u
@@ -105,6 +115,8 @@ VIP_track xp_track gp_track dc 0 ac {av}
 IIP_track 0 xp_track dc 0 ac {ai}
 VIN_track xn_track gn_track dc 0 ac {av*sense}
 IIN_track 0 xn_track dc 0 ac {ai*sense}
+IOP_track 0 outp_track dc 0 ac {ri}
+ION_track 0 outn_track dc 0 ac {ri*rsense}
 
 * reset alone (conversion): top node detached
 XB_conv ibn_conv vcm_conv vdda 0 ovelta_bias
@@ -118,6 +130,8 @@ VIP_conv xp_conv gp_conv dc 0 ac {av}
 IIP_conv 0 xp_conv dc 0 ac {ai}
 VIN_conv xn_conv gn_conv dc 0 ac {av*sense}
 IIN_conv 0 xn_conv dc 0 ac {ai*sense}
+IOP_conv 0 outp_conv dc 0 ac {ri}
+ION_conv 0 outn_conv dc 0 ac {ri*rsense}
 
 * charge left on the flying level shifts (reset states)
 EFN_track_p xo_track.fap mfn_track_p vcm_track xo_track.vbn 1
@@ -175,6 +189,25 @@ LCM_copy xo_copy.cmfb xo_copy.pb 1e12
 * switching leaves it in, along that gate's chain and outputs
 .nodeset v(outp_copy)=0.45 v(outn_copy)=0.45 v(xf_conv.rstx)={vdd} v(xf_conv.rstxb)=0
 + v(xf_conv.rstn)=0 v(xf_conv.rstg)={vdd} v(xf_conv.wnone)=0 v(outp_conv)=0.45 v(outn_conv)=0.45
+* and each constant-gm bias near its running state (ibn 0.18 to 0.30 V, pg
+* 0.68 to 1.04 V, vcm 0.49 to 0.52 V over the corners), away from its
+* zero-current state, which gmin stepping otherwise reaches after a change
+* as small as two more capacitors in the deck
+.nodeset v(ibn_copy)=0.24 v(xb_copy.pg)=0.85 v(vcm_copy)=0.49
++ v(ibn_track)=0.24 v(xb_track.pg)=0.85 v(vcm_track)=0.49
++ v(ibn_conv)=0.24 v(xb_conv.pg)=0.85 v(vcm_conv)=0.49
+
+* gate holds of the whole reset loop runs (they leave the operating point
+* alone in principle, but without the bias nodesets above gmin stepping
+* fell into a bias's zero-current state with them in the deck)
+CGN_track_p xo_track.ngp 0 {ghold}
+CGP_track_p xo_track.pgp 0 {ghold}
+CGN_track_n xo_track.ngn 0 {ghold}
+CGP_track_n xo_track.pgn 0 {ghold}
+CGN_conv_p xo_conv.ngp 0 {ghold}
+CGP_conv_p xo_conv.pgp 0 {ghold}
+CGN_conv_n xo_conv.ngn 0 {ghold}
+CGP_conv_n xo_conv.pgn 0 {ghold}
 
 .control
 set num_threads=1
@@ -232,6 +265,25 @@ alterparam hold=1
 reset
 ac dec 40 100 10G
 
+* run the whole reset loops: differential test current, closed then with
+* the gates held, then the same in common mode
+echo "ota_loop: whole reset loop runs"
+alterparam oi=0
+alterparam hold=1e-21
+alterparam ri=1
+reset
+ac dec 40 100 10G
+alterparam ghold=1
+reset
+ac dec 40 100 10G
+alterparam rsense=1
+alterparam ghold=1e-21
+reset
+ac dec 40 100 10G
+alterparam ghold=1
+reset
+ac dec 40 100 10G
+
 * take the loaded OTA gain in copy
 let a_ol = (ac1.v(outp_copy)-ac1.v(outn_copy))/(ac1.v(gp_copy)-ac1.v(gn_copy))
 * read at 1 kHz: below the open-loop pole, above the hold inductors
@@ -253,6 +305,13 @@ let t_cm_conv = -1/(1 - 1/d_cm_conv)
 
 * take the CMFB loop gain
 let t_cmfb = ac6.v(outp_copy)/ac5.v(outp_copy) - 1
+
+* take the whole reset loop gains (differential: outp - outn over the
+* test current pair; common mode: outp)
+let t_rw_track = (ac8.v(outp_track)-ac8.v(outn_track))/(ac7.v(outp_track)-ac7.v(outn_track)) - 1
+let t_rw_conv = (ac8.v(outp_conv)-ac8.v(outn_conv))/(ac7.v(outp_conv)-ac7.v(outn_conv)) - 1
+let t_rw_cm_track = ac10.v(outp_track)/ac9.v(outp_track) - 1
+let t_rw_cm_conv = ac10.v(outp_conv)/ac9.v(outp_conv) - 1
 
 * find each crossover and its phase
 let m_copy = db(t_copy)
@@ -287,9 +346,38 @@ meas ac ph_cmfb find p_cmfb at=fu_cmfb
 let cm_pm_deg = 180 + ph_cmfb
 let cm_ugf_mhz = fu_cmfb/1e6
 
-* report
-let reset_pm_deg = min(pm_track, pm_conv)
-let reset_cm_pm_deg = min(pm_cm_track, pm_cm_conv)
+let m_rw_track = db(t_rw_track)
+let p_rw_track = 180/pi*cph(t_rw_track)
+meas ac fu_rw_track when m_rw_track=0 fall=1
+meas ac ph_rw_track find p_rw_track at=fu_rw_track
+let pm_rw_track = 180 + ph_rw_track
+let m_rw_conv = db(t_rw_conv)
+let p_rw_conv = 180/pi*cph(t_rw_conv)
+meas ac fu_rw_conv when m_rw_conv=0 fall=1
+meas ac ph_rw_conv find p_rw_conv at=fu_rw_conv
+let pm_rw_conv = 180 + ph_rw_conv
+let m_rw_cm_track = db(t_rw_cm_track)
+let p_rw_cm_track = 180/pi*cph(t_rw_cm_track)
+meas ac fu_rw_cm_track when m_rw_cm_track=0 fall=1
+meas ac ph_rw_cm_track find p_rw_cm_track at=fu_rw_cm_track
+let pm_rw_cm_track = 180 + ph_rw_cm_track
+let m_rw_cm_conv = db(t_rw_cm_conv)
+let p_rw_cm_conv = 180/pi*cph(t_rw_cm_conv)
+meas ac fu_rw_cm_conv when m_rw_cm_conv=0 fall=1
+meas ac ph_rw_cm_conv find p_rw_cm_conv at=fu_rw_cm_conv
+let pm_rw_cm_conv = 180 + ph_rw_cm_conv
+
+* report: the reset margins are the worse of the break at the virtual
+* ground and the whole loop at the outputs, each with and without the top
+* node
+let reset_vg_pm_deg = min(pm_track, pm_conv)
+let reset_whole_pm_deg = min(pm_rw_track, pm_rw_conv)
+let reset_pm_deg = min(reset_vg_pm_deg, reset_whole_pm_deg)
+let reset_cm_pm_deg = min(min(pm_cm_track, pm_cm_conv), min(pm_rw_cm_track, pm_rw_cm_conv))
+echo "reset_vg_pm_deg = $&reset_vg_pm_deg"
+echo "reset_whole_pm_deg = $&reset_whole_pm_deg"
+echo "reset_whole_pm: track $&pm_rw_track at $&fu_rw_track Hz, conv $&pm_rw_conv at $&fu_rw_conv Hz"
+echo "reset_whole_cm_pm: track $&pm_rw_cm_track at $&fu_rw_cm_track Hz, conv $&pm_rw_cm_conv at $&fu_rw_cm_conv Hz"
 let ugf_mhz = fu_copy/1e6
 echo "pm_deg = $&pm_copy"
 echo "reset_pm_deg = $&reset_pm_deg"

@@ -115,12 +115,17 @@ XTSp tp tsg vgp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XTSPp tp tsb vgp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XRSp vgp rstg outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRSPp vgp rstn outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* C_F, 4 units, top plate on the virtual ground
+* C_F, 3.81 units, top plate on the virtual ground: 4 units drawn 4.8% small
+* (the last one 4.4 x 3.555 um) so that the copy gain, which the OTA's finite
+* gain and settling hold at 0.93 to 0.98 of C_dac/C_F over the corners,
+* centres on 8 (copy bench at tt, slow and fast)
 XCFp00 vgp outp cap_cmim w=4.4u l=4.4u
 XCFp01 vgp outp cap_cmim w=4.4u l=4.4u
 XCFp02 vgp outp cap_cmim w=4.4u l=4.4u
-XCFp03 vgp outp cap_cmim w=4.4u l=4.4u
-* C1, 12.5 units
+XCFp03 vgp outp cap_cmim w=4.4u l=3.555u
+* C1, 11.85 units (11 and one of 4.4 x 3.745 um): the architecture's 12.5
+* scaled with the trimmed C_F's copy gain and the schematic's top-node load
+* so that the taps run reads c1 = 1.9895 between the corners
 XC1p00 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p01 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p02 c1p vss cap_cmim w=4.4u l=4.4u
@@ -132,23 +137,21 @@ XC1p07 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p08 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p09 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p10 c1p vss cap_cmim w=4.4u l=4.4u
-XC1p11 c1p vss cap_cmim w=4.4u l=4.4u
-XC1pH c1p vss cap_cmim w=4.4u l=2.2u
-* C2a and C2b, 6.25 units each
+XC1pP c1p vss cap_cmim w=4.4u l=3.745u
+* C2a and C2b, 5.75 units each (5 and one of 4.4 x 3.285 um), set from the
+* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim)
 XCAp00 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp01 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp02 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp03 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp04 c2ap vss cap_cmim w=4.4u l=4.4u
-XCAp05 c2ap vss cap_cmim w=4.4u l=4.4u
-XCApQ c2ap vss cap_cmim w=2.2u l=2.2u
+XCApP c2ap vss cap_cmim w=4.4u l=3.285u
 XCBp00 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp01 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp02 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp03 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp04 c2bp vss cap_cmim w=4.4u l=4.4u
-XCBp05 c2bp vss cap_cmim w=4.4u l=4.4u
-XCBpQ c2bp vss cap_cmim w=2.2u l=2.2u
+XCBpP c2bp vss cap_cmim w=4.4u l=3.285u
 * write switches
 XWc1Np c1p w1g outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XWc1Pp c1p w1b outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -175,12 +178,17 @@ XTSn tn tsg vgn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 XTSPn tn tsb vgn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XRSn vgn rstg outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRSPn vgn rstn outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* C_F, 4 units, top plate on the virtual ground
+* C_F, 3.81 units, top plate on the virtual ground: 4 units drawn 4.8% small
+* (the last one 4.4 x 3.555 um) so that the copy gain, which the OTA's finite
+* gain and settling hold at 0.93 to 0.98 of C_dac/C_F over the corners,
+* centres on 8 (copy bench at tt, slow and fast)
 XCFn00 vgn outn cap_cmim w=4.4u l=4.4u
 XCFn01 vgn outn cap_cmim w=4.4u l=4.4u
 XCFn02 vgn outn cap_cmim w=4.4u l=4.4u
-XCFn03 vgn outn cap_cmim w=4.4u l=4.4u
-* C1, 12.5 units
+XCFn03 vgn outn cap_cmim w=4.4u l=3.555u
+* C1, 11.85 units (11 and one of 4.4 x 3.745 um): the architecture's 12.5
+* scaled with the trimmed C_F's copy gain and the schematic's top-node load
+* so that the taps run reads c1 = 1.9895 between the corners
 XC1n00 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n01 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n02 c1n vss cap_cmim w=4.4u l=4.4u
@@ -192,23 +200,21 @@ XC1n07 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n08 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n09 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n10 c1n vss cap_cmim w=4.4u l=4.4u
-XC1n11 c1n vss cap_cmim w=4.4u l=4.4u
-XC1nH c1n vss cap_cmim w=4.4u l=2.2u
-* C2a and C2b, 6.25 units each
+XC1nP c1n vss cap_cmim w=4.4u l=3.745u
+* C2a and C2b, 5.75 units each (5 and one of 4.4 x 3.285 um), set from the
+* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim)
 XCAn00 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn01 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn02 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn03 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn04 c2an vss cap_cmim w=4.4u l=4.4u
-XCAn05 c2an vss cap_cmim w=4.4u l=4.4u
-XCAnQ c2an vss cap_cmim w=2.2u l=2.2u
+XCAnP c2an vss cap_cmim w=4.4u l=3.285u
 XCBn00 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn01 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn02 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn03 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn04 c2bn vss cap_cmim w=4.4u l=4.4u
-XCBn05 c2bn vss cap_cmim w=4.4u l=4.4u
-XCBnQ c2bn vss cap_cmim w=2.2u l=2.2u
+XCBnP c2bn vss cap_cmim w=4.4u l=3.285u
 * write switches
 XWc1Nn c1n w1g outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XWc1Pn c1n w1b outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -52,7 +52,10 @@ says so and the item stands in ``signoff/pending``.
        injection and parasitics were counted.
      - serious
      - The 3% is split: static 1%, settling 0.5%, injection 0.5%, parasitics
-       0.5%, margin 0.5%.
+       0.5%, margin 0.5%. Not held part by part: the settling part at slow
+       is 4.5%; C_F is pre-compensated (drawn 4.8% small) and the settled
+       gain then lies 2.0 to 3.2% above 8 over the corners, so the whole
+       error, not each part, is within 3%.
      - Bench ``copy`` prints err_pct with its static, settling and hold
        parts (row copy_error at every corner).
    * - 4
@@ -97,7 +100,8 @@ says so and the item stands in ``signoff/pending``.
      - C2 = 6.2 units put the zeros at 7.6 kHz.
      - minor
      - C2 from c2 = cos^2(theta) with the extracted C_p (6.25 units in the
-       first cut).
+       first cut; 5.75 units on the schematic with C_F drawn 4.8% small,
+       set by the taps run).
      - The model's known-NTF test (pending).
    * - 10
      - The CI run count rests on an unmeasured cost per cycle.
@@ -166,9 +170,11 @@ says so and the item stands in ``signoff/pending``.
      - serious
      - A telescopic current-reuse stack with split AC-coupled gates (PMOS tail
        shared by both sides, PMOS input and cascode, NMOS cascode and
-       input): 54 to 58 dB of loaded gain. The copy error falls to 4.8%
-       (tt), 13.2% (slow) and 4.6% (fast), still above 3%; the row stays in
-       ``signoff/pending`` with the attempts in ``doc/design_failures.md``.
+       input): 54 to 58 dB of loaded gain. The copy error fell to 4.8%
+       (tt), 13.2% (slow) and 4.6% (fast); the write caps charged through
+       the conversion, a tail branch of 116 nA and C_F drawn 4.8% small
+       (with C1 and C2 scaled to keep the taps) bring it to 2.22, 2.07 and
+       2.50%; the attempts are in ``doc/design_failures.md``.
      - Row copy_error at every corner (static, settling and hold parts
        printed); ``ota_loop`` prints the loaded gain a_db.
    * - 16
@@ -238,9 +244,12 @@ says so and the item stands in ``signoff/pending``.
        tt) with the OTA at 4.41 uA at tt, because the constant-gm bias
        carries 0.63 of the cell's tt current there and the coupling
        capacitors keep 0.8 to 0.87 of the gm; the copy's settling part at
-       slow is 4.5%.
-     - Row copy_error at slow (settling part printed); listed in
-       ``signoff/pending``.
+       slow is 4.5%. The copy row is met instead by C_F drawn 4.8% small,
+       which centres the copy gains of the three corners (0.97 to 1.02):
+       2.22, 2.07 and 2.50% at tt, slow and fast; C1 and C2 are scaled to
+       match, so the taps stay at c1 and c2.
+     - Row copy_error at every corner (settling part printed); row
+       tap_check.
    * - 25
      - Per-side PMOS tails would leave the PMOS inputs no differential gm.
      - serious
@@ -256,8 +265,9 @@ says so and the item stands in ``signoff/pending``.
        vcm - vbn or vcm - vbp, so the top node settles where the side's
        currents balance, offset included, and the copy returns to it.
      - Bench ``copy`` (row copy_error) on nominal devices only; on mismatch
-       samples only the three-seed run at tt in ``doc/design_failures.md``
-       (5.37, 10.2 and 5.17%), not in CI.
+       samples only the three-sample run at tt in ``doc/design_failures.md``
+       (5.63, 3.28 and 3.67% against 8 r; the reset leaves 0.6 to 2.1 mV on
+       the held delta), not in CI; ``signoff/pending`` (copy_mismatch).
    * - 27
      - The 6 s budget had no path through tolerances.
      - serious
@@ -265,19 +275,22 @@ says so and the item stands in ``signoff/pending``.
        and points only (see row 23).
      - As row 23.
    * - 28
-     - ``ota_loop`` breaks the reset loops at the virtual ground only. The
+     - ``ota_loop`` broke the reset loops at the virtual ground only. The
        flying level shifts close a second path from each output to its
-       input gates inside ``ovelta_ota``, which stays closed, so
-       ota_reset_pm is the margin of the virtual-ground path with that path
+       input gates inside ``ovelta_ota``, which stayed closed, so
+       ota_reset_pm was the margin of the virtual-ground path with that path
        closed, not of the whole loop: with flying capacitors 1.5 times
        larger the figure read 110 instead of 75 deg at tt, and with three
        times larger the loop gain no longer crossed unity.
      - serious
-     - None yet. The converter runs settle the reset at every corner
-       (function, dc, taps), which shows no oscillation but no margin.
-       A whole-loop check needs a break inside the cell or a step response
-       in reset.
-     - ``signoff/pending`` (review_reset_loop).
+     - Every path of the reset loop leaves from the OTA output, so
+       ``ota_loop`` also reads the whole loop there by Blackman's formula: a
+       test current into the outputs with the loop closed and with the four
+       input gates held, differential and common mode, with and without the
+       top node. ota_reset_pm is the worse of the two breaks: 61.6, 77.8
+       and 58.3 deg at tt, slow and fast (whole loop without the top node).
+     - Row ota_reset_pm (reset_whole_pm_deg and reset_vg_pm_deg printed);
+       ``doc/design_failures.md``.
    * - 29
      - The write switches closed at the end of conversion onto C1 and C2a
        that still held the last delta (copy bench) or the top-node level

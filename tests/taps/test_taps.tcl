@@ -149,8 +149,8 @@ proc conversions {residues errors {copy_errors {}} {steps {}}} {
             if {$copy_error eq ""} {
                 set copy_error 0.0
             }
-            # all of the shared step on C1: -12.5 d1 / 51.55
-            set d1 [expr {-$expected * (1.0 - $copy_error) * 51.55 / 12.5}]
+            # all of the shared step on C1: -11.85 d1 / 50.4 (units of taps.tcl)
+            set d1 [expr {-$expected * (1.0 - $copy_error) * 50.4 / 11.85}]
             dict set item step $step
             dict set item s1 1
             dict set item half [expr {$k % 2 == 0 ? "a" : "b"}]

@@ -141,8 +141,9 @@ signoff/pending (cpu_per_cycle).
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
 current-reuse OTA had 35 to 39 dB of open-loop gain, so 1/(1 + A beta) with
 beta = 0.108 alone was 10 to 14%. A smaller C_F that pre-compensates the tt
-loss was worked through and not built: it lowers beta and so raises the
-loss, and the 4.4% spread over the corners stays.
+loss was set aside at first: it lowers beta and so raises the loss, and with
+the first cut the spread over the corners stayed 4.4%. Attempt 11 built it
+once the spread was within +-2.4%.
 Attempts, each with the copy bench's worst error (tt / slow / fast):
 1. The second-cut OTA, a telescopic current-reuse stack with split
    AC-coupled gates and flying level shifts for the unity reset (the
@@ -218,22 +219,36 @@ copy bench, tap check as tap_err_pct; ota_loop at each corner):
    with 16/1 um PMOS cascodes gave 3.05% at fast and 10.57% at slow (static
    5.35%); a shorter NMOS cascode diode (0.15/4 um) 4.31% at fast. Every
    higher output level moved the static error from fast to slow. Reverted.
-What these runs show: the copy gains of attempt 9 lie between 0.931 and
-0.977 over the three corners, so a C_F drawn about 4.8% small would centre
-them within +-2.4%. It was not built, because the converter's taps do not
-need it: in the taps run the held deltas give sums 0.4 to 0.8% above
-c1 r[n-1] - c2 r[n-2] at tt, 2.8 to 3.4% below at slow and 1.2 to 1.5%
-above at fast, computed with the 0.8-unit estimate of the top-node
-parasitic. The copy bench measures against (C_dac/C_F) r, which
-no parasitic moves, while a top node that carries more than the estimate
-raises both taps by about the copy's loss at tt; a trimmed C_F would put
-about 5% on every tap at tt. The parasitic is settled on the extracted core,
-where the taps are re-tuned if the tap check asks for it. The copy row stays
-in signoff/pending with its best figures. At slow the copy settles with a
-time constant of about 160 ns in the bench's 450 ns window; 0.5% there
-needs about 85 ns, about 1.9 times the gm that 4.5 uA at tt gives with this
-bias (0.63 of the tt current at slow). At fast the static part is the
-NMOS side running out of drain voltage at -0.17 V a side at 85 C.
+11. With 9, C_F drawn 4.8% small (3.81 units, the fourth unit 4.4 x 3.555
+   um), the pre-compensation that round three of the design review allows:
+   the copy gains of attempt 9 lay between 0.931 and 0.977 over the three
+   corners, so a gain of about 1.05 on C_dac/C_F centres them on 8. The
+   copy alone (copy at each corner, C1 and C2 unchanged) read 1.95% at tt,
+   2.79% at slow and 2.38% at fast, but the taps rose with it: the taps run
+   read 7.72% at tt, 1.88% at slow and 8.75% at fast, its sums 5 to 9% above
+   c1 r[n-1] - c2 r[n-2]. A least-squares fit of the steps of conversions 3
+   to 9 gave c1 at 1.049 and 1.052 times its design value at tt and fast
+   and c2 at 1.082 and 1.089 (at slow the alternating residues leave the
+   two taps nearly collinear; its copy part is about 3.7% below tt's). So
+   the copy bench's 8 r, which no top-node parasitic moves, is what the
+   earlier note on this row meant by taps about 5% high at tt: the
+   schematic's top node carries more than the 0.8-unit estimate, which
+   raises the delta per top-node residue. C1 and C2 were then scaled to
+   centre the taps between the corners: C1 11.85 units (11 and one of 4.4
+   x 3.745 um), C2a and C2b 5.75 units (5 and one of 4.4 x 3.285 um), with
+   the units of taps.tcl's split changed to match. Copy 2.22% at tt
+   (static 3.08, settling 1.01%), 2.07% at slow (3.22 and 4.54%), 2.50% at
+   fast (2.04 and 0.50%); copy gains 1.01 to 1.02 at tt, 0.97 to 0.99 at
+   slow, 1.00 to 1.02 at fast; tap check 2.32% at tt, 2.02% at slow, 2.83%
+   at fast; ota_loop at tt, slow and fast: pm 90.4, 93.2 and 90.2 deg,
+   cm_pm 121.9, 119.0 and 124.9 deg, reset_pm (now the whole loop, see
+   "Reset loop margin read at the virtual ground only") 61.6, 77.8 and 58.3
+   deg, i_ota 4.41 uA at tt. Kept: the row is met at every corner.
+What stays: the static part still moves with the corner (the settled gain
+is 3.1% above 8 at tt and slow and 2.0% at fast, with the trim), so the
+copy's margin rests on the settling at slow, which is 4.5% of the 448 ns
+window; the taps are set on the schematic's top node and are re-tuned from
+the extracted C_p once the core is drawn.
 
 ## Switch orders left to races between logic outputs
 Two ordered pairs of the first cut were races between logic outputs: at the
@@ -346,14 +361,30 @@ Fix: an 8/3 um cascode, which gives 53.3 deg at fast and 73.2 deg at slow
 (ota_loop), and an operating point at every corner.
 
 ## Copy error on mismatch seeds is sign-dependent
-copy at tt with three mismatch seeds: 5.37%,
-10.2% and 5.17%; seed 2 copies +0.25 LSB with gain 0.90 and -0.25 LSB with
-0.98, an offset-like error. Not yet split: the bench takes 8 r as the wanted
-delta, so a residue offset from CDAC mismatch at code 16 (the code the bench
-converts) counts as copy error, and an OTA offset left after the reset
-(switch injection mismatch on the coupling and flying capacitors) would look
-the same. Next step: read the residue on the top nodes before the copy and
-compare the held delta with (C_T / C_F) times it.
+copy at tt with three mismatch seeds, second-cut OTA: 5.37%, 10.2% and
+5.17%; seed 2 copied +0.25 LSB with gain 0.90 and -0.25 LSB with 0.98, an
+offset-like error. The bench takes 8 r as the wanted delta, so a residue
+offset from CDAC mismatch at code 16 (the code the bench converts) counts
+as copy error, and an OTA offset left after the reset (switch injection
+mismatch on the coupling and flying capacitors) looks the same.
+With C_F drawn 4.8% small and C1, C2 scaled (`signoff sim
+signoff/ovelta.toml copy --corner tt --samples 3`): 5.63%, 3.28% and 3.67%
+on samples 1 to 3 (2.22% nominal). To split it, the same run was made on a
+copy of the deck that also wrote the top nodes, and each held delta was
+compared with the residue read on the top nodes just before the copy
+(conversion at 299 ns less the tracking level): the nominal run holds
+8.605 times the top-node residue within 0.38% over all twelve copies; on
+the samples the top-node residue itself is offset by -0.27, +0.30 and
+-0.23 mV (CDAC mismatch at code 16, which is not the copy's), and a fit
+held = G r_top + D gives G within 0.3, 0.5 and 1.1% of the nominal 8.59
+and D = 2.1, 0.6 and 1.0 mV, so against 8.605 r_top the copies err by at
+most 1.78, 0.85 and 1.61% beyond the nominal run. D is the offset the reset
+leaves (2.1 mV at the output is 0.23 mV at the virtual ground, 9.2 times
+smaller), within 1 mV of the write caps' differential level before the
+copy. Not yet mended: the locked row copy_error runs nominal devices, and
+the architecture asks for 3% on every seed, which the nominal 2.2% plus
+these parts exceeds on samples 1 and 3; listed in `signoff/pending`
+(copy_mismatch).
 
 ## Input pair alone could not reach 4 mV
 Mismatch seeds of the first-cut comparator read 8.2 mV sigma at tt (12
@@ -499,3 +530,26 @@ reset (converter.inc takes a second reset time, trst2, which the other
 decks put beyond their runs). With the write-cap precharge and the OTA at
 4.41 uA the sums err by 0.65 to 2.20% at tt, 2.44 to 3.00% at slow and
 0.84 to 3.03% at fast (taps at each corner): row tap_check met.
+
+## Reset loop margin read at the virtual ground only
+ota_loop broke the reset loops at the virtual ground, while the OTA's flying
+level shifts close a second path from each output to its input gates inside
+the cell, so ota_reset_pm read the margin of one path with the other one
+closed (74.7 to 110 deg depending on the flying capacitors; at tt the loop
+broken there has only 5 dB of gain at low frequency, since the inner path
+already holds the gates). Every path of the reset loop leaves from the
+output, so the bench now reads the whole loop there by Blackman's formula,
+as it does the CMFB: a test current into the outputs with the loop closed,
+then with the four input gates held by huge capacitors, T = Z_open/Z_closed
+- 1, differential and common mode, with and without the top node.
+ota_reset_pm takes the worse of this and the virtual-ground break: 61.6 deg
+at tt, 77.8 at slow and 58.3 at fast (the whole loop without the top node,
+crossing at 11.1, 7.5 and 15.5 MHz), common mode 70.1, 82.6 and 68.0 deg
+(ota_loop at each corner). With the holding capacitors in the deck the
+operating point failed (NaN from the first gmin step, trouble at the copy
+instance's bias), at tt or at ff 85 C 1.08 V depending on where in the deck
+they stood, although they carry no DC: gmin stepping reached the
+constant-gm bias's zero-current state. Nodesets that put each bias
+instance near its running state (ibn 0.24 V, pg 0.85 V, vcm 0.49 V) solve
+it at tt, slow, fast and the four crossings.
+
