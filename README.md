@@ -30,11 +30,15 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of the
-tree of 2026-12-22 (commit 37697b8), whose `signoff run signoff/ovelta.toml`
-took 78 minutes on 8 cores; where the report gives a row only as its worst
-value and range, the value at each corner is read from the same run's
-folders. All are on the schematic: every analog block is transistors with
+The figures below come from one run of `.ci/run` on a clean clone of
+commit 5480883 (2026-12-22), read from that run's folders where the report
+gives a row only as its worst value. That run did not pass: on the machine
+it ran on, the converter decks cost 81.1 s of CPU a conversion cycle at tt
+(38.4 s in the CI of commit 37697b8; the same circuits took 2.1 times the
+CPU there, `doc/design_failures.md`, "Cost of a conversion cycle"), so the
+six dc decks (108 cycles each) reached their 110-minute bench limit and
+were stopped, and dc_mean has no figure from it; the function run at fast
+and the planted fault had not ended when this was written. All are on the schematic: every analog block is transistors with
 junction areas and estimated wire loads, the logic is the RTL through
 d_cosim, and no layout is extracted yet, so rows that the specification
 states on the extracted core are schematic figures. The model, the logic
@@ -42,54 +46,62 @@ bench and the flow are not built yet.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.234% | | | met (schematic) |
-| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.229% | 0.292% | 0.490% | met (schematic) |
-| dc_mean, 100-cycle mean at +0.5 V, mismatch seeds 1 and 2 | <= 1% | 0%, 0.031% | 0%, 0% | 0.031%, 0.094% | met (schematic) |
-| power, analog supply plus reference | <= 12 uW | 8.29 uW | | | met (schematic) |
-| power stretch | <= 7 uW | 8.29 uW | | | missed, stretch |
-| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 229.5 ns | | met (schematic) |
-| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 4.78% | 13.29% | 4.45% | open (signoff/pending) |
-| ota_pm, copy configuration | >= 60 deg | 90.4 | 92.8 | 90.1 | met (schematic) |
-| ota_cm_pm, CMFB loop in copy | >= 45 deg | 121.6 | 118.3 | 125.0 | met (schematic) |
-| ota_reset_pm, worse reset configuration | >= 45 deg | 74.7 | 73.2 | 53.3 | met (schematic) |
+| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.313% | | | met (schematic) |
+| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.490% | 0.229% | not ended when written | met at tt and slow (schematic) |
+| dc_mean, 100-cycle mean at +0.5 V, mismatch seeds 1 and 2 | <= 1% | stopped | stopped | stopped | no figure: decks stopped at the 110-minute limit |
+| power, analog supply plus reference | <= 12 uW | 8.96 uW | | | met (schematic) |
+| power stretch | <= 7 uW | 8.96 uW | | | missed, stretch |
+| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 225.3 ns | | met (schematic) |
+| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.22% | 2.07% | 2.50% | met (schematic, nominal devices) |
+| ota_pm, copy configuration | >= 60 deg | 90.4 | 93.2 | 90.2 | met (schematic) |
+| ota_cm_pm, CMFB loop in copy | >= 45 deg | 121.9 | 119.0 | 124.9 | met (schematic) |
+| ota_reset_pm, worse of whole loop and virtual-ground break | >= 45 deg | 61.6 | 77.8 | 58.3 | met (schematic) |
 | bias_startup, to 98% of the running current | <= 20 us | 9.61 us | 10.97 us | 9.57 us | met (schematic) |
-| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.069 ns | 0.121 ns | 0.040 ns | met (schematic) |
-| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 9.50% | 14.94% | 6.24% | open (signoff/pending) |
-| comp_offset_sigma, 12 mismatch seeds (project row) | <= 4 mV | 2.64 mV | | | met (schematic) |
-| comp_offset, every seed (project row) | <= 12 mV | 6.20 mV | | | met (schematic) |
+| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.051 ns | 0.089 ns | 0.033 ns | met (schematic) |
+| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 2.32% | 2.02% | 2.83% | met (schematic) |
+| comp_offset_sigma, 12 mismatch samples (project row) | <= 4 mV | 2.64 mV | | | met (schematic) |
+| comp_offset, every sample (project row) | <= 12 mV | 6.20 mV | | | met (schematic) |
 | dvalid_setup, dout to dvalid (project row) | >= 245 ns | 250.1 ns | | | met (schematic) |
 | sndr, model_agreement, logic and flow rows | | | | | not built yet |
 
-The loaded open-loop gain of the OTA (ota_loop, same run) is 57.0, 58.3 and
-55.1 dB at tt, slow and fast. The copy bench splits its error into a static
-part (1.9% tt, 2.5% slow, 4.2% fast), a settling part (2.8%, 10.7%, 0.5%)
-and a hold part (at most 0.3%): at slow the OTA settles too slowly, at fast
-its gain is too low. In the whole converter the tap check reads a copy part
-of 9.9%, 15.2% and 6.6% and a sum part of at most 1.0%; at tt the worst
-sums are the first ones after reset (conversions 3 and 4) and the later ones
-err by at most 0.93% (taps at tt, run again on the same tree on
-2026-12-22; the analysis and the attempts are in `doc/design_failures.md`).
-ota_reset_pm is the margin of the virtual-ground path only, with the OTA's
-internal flying level-shift path closed (row 28 of `doc/design_review.rst`,
-listed as review_reset_loop). The planted fault
-(the C2 halves' sum gates swapped) raises the tap error to 81 to 88%, but
-it is listed as open because its row fails without it. The crossings of
-the ranges are recorded in `doc/crossings.md`.
+C_F is drawn 4.8% small, so that the OTA's finite gain and settling bring
+the copy gains of the three corners (0.97 to 1.02 of 8) within the 3%,
+and C1 and C2 are scaled to keep the taps at c1 and c2 (11.85 and 5.75
+units); the copy bench's static part is the settled gain's distance from 8
+and so holds that trim (3.08%, 3.22% and 2.04% at tt, slow and fast), its
+settling part is 1.01%, 4.54% and 0.50%. The loaded open-loop gain of the
+OTA (ota_loop, same run) is 56.9, 58.0 and 55.0 dB, its current 4.41 uA at
+tt. In the taps runs of the same CI the copy part of the tap error is 2.19%, 2.59% and
+2.76% and the sum part 2.76%, 0.82% and 2.37%. ota_reset_pm now takes the
+whole reset loop, read at the OTA outputs, as well as the break at the
+virtual ground (row 28 of `doc/design_review.rst`). On mismatch samples
+the copy bench reads 5.63, 3.28 and 3.67% at tt against 8 r; about half of
+that is the CDAC's residue offset at the code the bench converts, and the
+rest, up to 1.78%, is an offset that the OTA's reset leaves
+(`signoff/pending`, copy_mismatch). The planted fault (the C2 halves' sum
+gates swapped) read 68.6 to 70.7% on the tap check in `signoff sim` runs on the tree
+of commit 78b6a95; on this tree the patch still applies (`git apply
+--check`), and its CI run had not reached it when this was written.
+After power-up the OTA's floating input gates take about five copies to
+settle, so the first sums err by more (row 30 of `doc/design_review.rst`);
+the taps deck converts four cycles, resets the logic and checks the sums
+after that reset. The crossings of the ranges are recorded in
+`doc/crossings.md`.
 
 Power at tt by block, each from a named run of the same CI: the OTA draws
-3.89 uA (4.66 uW, ota_loop), the comparator and its clock 1.01 uW (comp,
-seed 1), the reference 1.21 uW (power); the remaining 1.42 uW of the
-7.08 uW from the analog supply (power) is the bias, the drivers, the
+4.41 uA (5.30 uW, ota_loop), the comparator and its clock 1.01 uW (comp,
+sample 1), the reference 1.21 uW (power); the remaining 1.45 uW of the
+7.75 uW from the analog supply (power) is the bias, the drivers, the
 sampler's and FIR's buffers and switch charge.
 
 The whole-converter decks run with chgtol 1e-15 and reltol 1e-4, the
-setting under which every run at every corner completes. The staircase run
-costs 38.4 s of CPU a conversion cycle at tt (cpu_s_per_cycle, printed by
-CI), against a budget of 6 s, and the runs at slow and fast about 1.3 times
-that. CI took 78 minutes of wall time and 553 minutes of CPU (user 552 min,
-sys 1.3 min of the clean-clone run), so a 2-core machine would need about
-4.6 hours, beyond the 120-minute limit. The cost stands in
-`signoff/pending` with its attempts in `doc/design_failures.md`.
+setting under which every run at every corner completed in the earlier CI
+runs. The staircase run costs 81.1 s of CPU a conversion cycle at tt
+(cpu_s_per_cycle, printed by CI), against a budget of 6 s. The CI of
+commit 37697b8 took 78 minutes of wall time and 553 minutes of CPU on the
+machine of that day; on the machine of this run the converter decks no
+longer fit the 120-minute limit. The cost stands in `signoff/pending`
+with its attempts in `doc/design_failures.md`.
 
 ## Running it
 

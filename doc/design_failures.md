@@ -137,6 +137,20 @@ The figure of the CI run is printed as cpu_s_per_cycle by the staircase run
 and recorded in the README; while it is above 6 s the item stays open in
 signoff/pending (cpu_per_cycle).
 
+The CI run of 2026-12-22 on the tree with the trimmed C_F (commit 5480883)
+read 81.1 s a cycle at tt (cpu_s_per_cycle), and its dc decks (108 cycles)
+reached the bench limit of 110 minutes at every corner and were stopped,
+so the rows dc_mean have no figure from that run. The same 8 us staircase
+deck (function_tt with its stop time cut to 8 us, in worktrees of three
+commits, run side by side at tt while that CI ran) took 663 s of
+transient CPU on c73ed7d, whose circuits are those of the CI that read
+38.4 s a cycle, 724 s on 78b6a95 (write caps charged through the
+conversion, FIR reset latch) and 768 s on 5480883 (C_F trimmed, C1 and C2
+scaled): the two circuit changes add about 9% and 6%, and the rest, a
+factor of about 2.1 on unchanged circuits, is the machine this CI ran on.
+So a CI of 120 minutes already depends on the machine, as the 6 s budget
+foresaw for a 2-core one.
+
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
 current-reuse OTA had 35 to 39 dB of open-loop gain, so 1/(1 + A beta) with
