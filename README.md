@@ -37,8 +37,9 @@ it ran on, the converter decks cost 81.1 s of CPU a conversion cycle at tt
 (38.4 s in the CI of commit 37697b8; the same circuits took 2.1 times the
 CPU there, `doc/design_failures.md`, "Cost of a conversion cycle"), so the
 six dc decks (108 cycles each) reached their 110-minute bench limit and
-were stopped, and dc_mean has no figure from it; the function run at fast
-and the planted fault had not ended when this was written. All are on the schematic: every analog block is transistors with
+were stopped, and dc_mean has no figure from it. The sign-off ended SIGNOFF
+FAIL after 154 minutes of wall time and 1,028 minutes of CPU (user 1,025
+min, sys 2.3 min). All are on the schematic: every analog block is transistors with
 junction areas and estimated wire loads, the logic is the RTL through
 d_cosim, and no layout is extracted yet, so rows that the specification
 states on the extracted core are schematic figures. The model, the logic
@@ -47,7 +48,7 @@ bench and the flow are not built yet.
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.313% | | | met (schematic) |
-| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.490% | 0.229% | not ended when written | met at tt and slow (schematic) |
+| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.490% | 0.229% | 0.490% | met (schematic) |
 | dc_mean, 100-cycle mean at +0.5 V, mismatch seeds 1 and 2 | <= 1% | stopped | stopped | stopped | no figure: decks stopped at the 110-minute limit |
 | power, analog supply plus reference | <= 12 uW | 8.96 uW | | | met (schematic) |
 | power stretch | <= 7 uW | 8.96 uW | | | missed, stretch |
@@ -79,9 +80,8 @@ the copy bench reads 5.63, 3.28 and 3.67% at tt against 8 r; about half of
 that is the CDAC's residue offset at the code the bench converts, and the
 rest, up to 1.78%, is an offset that the OTA's reset leaves
 (`signoff/pending`, copy_mismatch). The planted fault (the C2 halves' sum
-gates swapped) read 68.6 to 70.7% on the tap check in `signoff sim` runs on the tree
-of commit 78b6a95; on this tree the patch still applies (`git apply
---check`), and its CI run had not reached it when this was written.
+gates swapped) is caught: the tap check reads 67.5 to 69.2% with it
+(faults, same CI).
 After power-up the OTA's floating input gates take about five copies to
 settle, so the first sums err by more (row 30 of `doc/design_review.rst`);
 the taps deck converts four cycles, resets the logic and checks the sums
@@ -99,8 +99,8 @@ setting under which every run at every corner completed in the earlier CI
 runs. The staircase run costs 81.1 s of CPU a conversion cycle at tt
 (cpu_s_per_cycle, printed by CI), against a budget of 6 s. The CI of
 commit 37697b8 took 78 minutes of wall time and 553 minutes of CPU on the
-machine of that day; on the machine of this run the converter decks no
-longer fit the 120-minute limit. The cost stands in `signoff/pending`
+machine of that day; this run took 154 minutes and 1,028 minutes of CPU,
+beyond the 120-minute limit, with the dc decks stopped. The cost stands in `signoff/pending`
 with its attempts in `doc/design_failures.md`.
 
 ## Running it
