@@ -190,16 +190,15 @@ LCM_copy xo_copy.cmfb xo_copy.pb 1e12
 .nodeset v(outp_copy)=0.45 v(outn_copy)=0.45 v(xf_conv.rstx)={vdd} v(xf_conv.rstxb)=0
 + v(xf_conv.rstn)=0 v(xf_conv.rstg)={vdd} v(xf_conv.wnone)=0 v(outp_conv)=0.45 v(outn_conv)=0.45
 * and each constant-gm bias near its running state (ibn 0.18 to 0.30 V, pg
-* 0.68 to 1.04 V, vcm 0.49 to 0.52 V over the corners), away from its
-* zero-current state, which gmin stepping otherwise reaches after a change
-* as small as two more capacitors in the deck
+* 0.68 to 1.04 V, vcm 0.49 to 0.52 V over the corners): without them a
+* change as small as the gate holds below left the operating point unsolved
+* (NaN from the first gmin step, trouble at ibn_copy)
 .nodeset v(ibn_copy)=0.24 v(xb_copy.pg)=0.85 v(vcm_copy)=0.49
 + v(ibn_track)=0.24 v(xb_track.pg)=0.85 v(vcm_track)=0.49
 + v(ibn_conv)=0.24 v(xb_conv.pg)=0.85 v(vcm_conv)=0.49
 
-* gate holds of the whole reset loop runs (they leave the operating point
-* alone in principle, but without the bias nodesets above gmin stepping
-* fell into a bias's zero-current state with them in the deck)
+* gate holds of the whole reset loop runs (no DC through them; see the bias
+* nodesets above)
 CGN_track_p xo_track.ngp 0 {ghold}
 CGP_track_p xo_track.pgp 0 {ghold}
 CGN_track_n xo_track.ngn 0 {ghold}

@@ -147,7 +147,9 @@ transient CPU on c73ed7d, whose circuits are those of the CI that read
 38.4 s a cycle, 724 s on 78b6a95 (write caps charged through the
 conversion, FIR reset latch) and 768 s on 5480883 (C_F trimmed, C1 and C2
 scaled): the two circuit changes add about 9% and 6%, and the rest, a
-factor of about 2.1 on unchanged circuits, is the machine this CI ran on.
+factor of about 2.1 on unchanged circuits, comes with the machine of this
+CI and its load (these three decks ran beside the CI's eight; the CI's own
+function_tt, with eight decks on eight cores, read the same 81 s).
 So a CI of 120 minutes already depends on the machine, as the 6 s budget
 foresaw for a 2-core one.
 
@@ -562,8 +564,8 @@ crossing at 11.1, 7.5 and 15.5 MHz), common mode 70.1, 82.6 and 68.0 deg
 (ota_loop at each corner). With the holding capacitors in the deck the
 operating point failed (NaN from the first gmin step, trouble at the copy
 instance's bias), at tt or at ff 85 C 1.08 V depending on where in the deck
-they stood, although they carry no DC: gmin stepping reached the
-constant-gm bias's zero-current state. Nodesets that put each bias
+they stood, although they carry no DC; which state the solver was
+heading for was not read. Nodesets that put each bias
 instance near its running state (ibn 0.24 V, pg 0.85 V, vcm 0.49 V) solve
 it at tt, slow, fast and the four crossings.
 
