@@ -100,7 +100,9 @@ runs. The staircase run costs 81.1 s of CPU a conversion cycle at tt
 (cpu_s_per_cycle, printed by CI), against a budget of 6 s. The CI of
 commit 37697b8 took 78 minutes of wall time and 553 minutes of CPU on the
 machine of that day; this run took 154 minutes and 1,028 minutes of CPU,
-beyond the 120-minute limit, with the dc decks stopped. The cost stands in `signoff/pending`
+beyond the 120-minute limit, with the dc decks stopped. A 2-core machine
+would need about half that CPU in wall time, some 514 minutes, more than
+four times the limit. The cost stands in `signoff/pending`
 with its attempts in `doc/design_failures.md`.
 
 ## Running it
