@@ -140,6 +140,10 @@ says so and the item stands in ``signoff/pending``.
        12 mV being 3 sigma of that limit, in both orders, and prints the copy
        gain of each. The OTA's own offset is cancelled by its unity-gain
        reset. The model's measured delta-against-r curve comes with the model.
+       Over 40 samples at tt the same comparator reads 3.70 mV sigma and
+       9.54 mV worst (``signoff sim signoff/ovelta.toml comp --corner tt
+       --samples 40``, on the tree of commit a92d6a3): the rows' 12 samples
+       give 2.64 mV, and the margin to 4 mV is thinner than that figure says.
      - Rows comp_offset_sigma (sigma <= 4 mV) and comp_offset (every sample
        within 12 mV), 12 samples; row copy_error over the whole residue range.
    * - 13

@@ -47,6 +47,12 @@ transient (tt) stopped with 'timestep too small' at the reference node.
 Fix: each plate has its own enable in series with its switch (6 devices a
 plate instead of 10 for NAND/NOR gating). This run too had rshunt set and
 trtol at 1.
+Later, with chgtol 1e-15, the rails came back (attempt 11 under 'Cost of a
+conversion cycle'): one enable a rail saves 20 devices. While tracking the
+VSS rail sits at the input through the closed NMOS switches and the VREF
+rail floats between off PMOS devices, as each plate's own node between
+enable and switch did before. The runs that show it are named in that
+attempt and in the README.
 
 ## Operating point of the converter
 The operating point of the whole converter does not converge (latches and
@@ -136,6 +142,42 @@ build folder, tt, same input, the 13.5 us run with a 83 kHz -1 dBFS sine):
 The figure of the CI run is printed as cpu_s_per_cycle by the staircase run
 and recorded in the README; while it is above 6 s the item stays open in
 signoff/pending (cpu_per_cycle).
+
+Attempts on the tree of commit a92d6a3, each measured on one 4.5 us tt
+deck (function_tt with its stop time cut to 4.5 us: reset, then two
+conversions of the -0.85 V level) by its Newton iterations, which unlike
+the CPU seconds do not move with the machine's load; the whole deck of
+that tree took 90,817 iterations (21,576 accepted and 7,992 rejected time
+points, 358 PSP devices), and each variant below gave the same two codes:
+9. Six comparator firings a cycle instead of seven. The seventh decision is
+   not used; it only times the residue unit's settling before the copy
+   starts. Ending the conversion at the sixth rise gave 82,032 iterations
+   (-9.7%). Reverted: the copy then starts while the residue unit and the
+   bit-1 plates settle, and the tap check reads each residue on the top
+   nodes between that settling and the copy (benches/taps.tcl), which would
+   then need a delay of its own before the copy.
+10. The comparator's two clock-buffer stages removed, the sarclk's output
+   stage (sized up to 0.45/0.6 um) driving the tail and precharge gates
+   directly: 77,395 iterations with attempt 9 (-5.7% more). Reverted: over
+   40 mismatch samples at tt (`signoff sim signoff/ovelta.toml comp
+   --corner tt --samples 40`) the comparator offset read 4.26 mV sigma and
+   12.4 mV worst, against 3.70 mV and 9.54 mV for the buffered clock on the
+   same 40 samples; the slower edge at the tail costs offset.
+11. One enable a rail instead of one a plate in the drivers (ovelta_drv:
+   one PMOS and one NMOS enable a side feed the switches through two rails,
+   each enable as wide as the switches it serves; 56 devices instead of 76,
+   338 PSP devices in the deck): 90,096 iterations (-0.8%), so with 5.6%
+   fewer devices about 6% fewer device evaluations. Kept. The copy bench
+   reads 2.20% at tt and 2.06% at slow with it (2.22 and 2.07% before).
+   An earlier variant with shared rails had stopped the transient (see
+   'Shared driver rails stopped the transient'); that run was made before
+   chgtol 1e-15.
+So the decisions that are not used for a bit (the first times the sum, the
+seventh the residue unit) and the comparator's clock edges are where points
+could still be saved, but not without a delay element for the copy or a
+weaker comparator; a cycle of that deck still takes about 5,200 accepted
+time points at tt, 460 to 600 of them in the 10 to 20 ns around each
+comparator firing.
 
 The CI run of 2026-12-22 on the tree with the trimmed C_F (commit 5480883)
 read 81.1 s a cycle at tt (cpu_s_per_cycle), and its dc decks (108 cycles)
