@@ -1,12 +1,11 @@
 * StrongARM comparator with SR latch
 .subckt ovelta_comp inp inn clk outp outn valid vdda vss
 
-* buffer clock
-XBN1 clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, first stage
-XBP1 clkb clk vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XBN2 clki clkb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ drives tail and four precharge gates
-XBP2 clki clkb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCW1 clki vss cparasitic c=0.8f
+* clock
+* The sarclk's output stage drives the tail and the four precharge gates
+* directly: a buffer pair here added two sequential edges to every clock
+* edge, which the whole-converter decks pay in time points at each firing.
+XCW1 clk vss cparasitic c=0.8f
 
 * tail and input pair
 * The inn device is 1% wider on purpose. The first comparison of a cycle can
@@ -15,21 +14,21 @@ XCW1 clki vss cparasitic c=0.8f
 * makes that decision resolve at once instead of hanging metastable. The pair
 * runs near weak inversion, so 2% gave 1.1 mV at fast and ate the 1 mV test
 * input; 1% gives 0.4 to 0.6 mV.
-XM0 tail clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ tail switch, its gate is most of the clock load
-XM1 dip inp tail vss sg13_lv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ 3.6 um2: 2.9 mV sigma of the pair's VT
-XM2 din inn tail vss sg13_lv_nmos w=6.06u l=0.6u ng=2 as=2.06p ad=1.15p ps=13.48u pd=6.82u   $ 1% wider, two fingers share the drain
+XM0 tail clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ tail switch, its gate is most of the clock load
+XM1 dip inp tail vss sg13_lv_nmos w=8.5u l=0.85u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u   $ 7.2 um2: about 2 mV sigma of the pair's VT
+XM2 din inn tail vss sg13_lv_nmos w=8.585u l=0.85u ng=2 as=2.919p ad=1.631p ps=18.53u pd=9.345u   $ 1% wider, two fingers share the drain
 
 * cross-coupled latch
-XM3 xp xn dip vss sg13_lv_nmos w=0.8u l=0.26u as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ 4x area: at 0.4/0.13 the latch gave 2.8 mV sigma
-XM4 xn xp din vss sg13_lv_nmos w=0.8u l=0.26u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XM5 xp xn vdda vdda sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ restores the losing side, 4x area too
-XM6 xn xp vdda vdda sg13_lv_pmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM3 xp xn dip vss sg13_lv_nmos w=1.13u l=0.37u as=0.3842p ad=0.3842p ps=2.94u pd=2.94u   $ 8x the area of 0.4/0.13, same W/L
+XM4 xn xp din vss sg13_lv_nmos w=1.13u l=0.37u as=0.3842p ad=0.3842p ps=2.94u pd=2.94u
+XM5 xp xn vdda vdda sg13_lv_pmos w=0.85u l=0.37u as=0.289p ad=0.289p ps=2.38u pd=2.38u   $ restores the losing side, 8x area too
+XM6 xn xp vdda vdda sg13_lv_pmos w=0.85u l=0.37u as=0.289p ad=0.289p ps=2.38u pd=2.38u
 
 * precharge switches
-XM7 xp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 7 fF in well under 1 ns
-XM8 xn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM9 dip clki vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ follows the wider pair's drains
-XM10 din clki vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XM7 xp clk vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ 7 fF in well under 1 ns
+XM8 xn clk vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM9 dip clk vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ follows the wider pair's drains
+XM10 din clk vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * estimate internal wiring
 XCW2 dip vss cparasitic c=0.3f

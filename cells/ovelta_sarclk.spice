@@ -47,7 +47,7 @@ XG5 clkb validb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XG6 clkb ready vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * drive clock output
-XO1 clkc clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XO2 clkc clkb vdda vdda sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u   $ drives the comparator clock input
+XO1 clkc clkb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XO2 clkc clkb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ drives the comparator's tail and four precharge gates
 XCW2 clkc vss cparasitic c=1f
 .ends ovelta_sarclk

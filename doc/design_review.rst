@@ -134,16 +134,17 @@ says so and the item stands in ``signoff/pending``.
        the residue reaches 51 mV and the copy may compress, unshaped, while
        the copy bench stops at 0.5 LSB and the model uses one gain.
      - serious
-     - The comparator's input pair (6/0.6 um) and latch are sized for an
-       offset sigma of at most 4 mV (2.55 to 2.84 mV over 12 samples at each
-       corner). The copy bench copies residues up to +-(0.5 LSB + 12 mV),
-       12 mV being 3 sigma of that limit, in both orders, and prints the copy
+     - The comparator's input pair (8.5/0.85 um) and latch are sized for an
+       offset sigma of at most 4 mV. The copy bench copies residues up to
+       +-(0.5 LSB + 12 mV), 12 mV being 3 sigma of that limit, in both
+       orders, and prints the copy
        gain of each. The OTA's own offset is cancelled by its unity-gain
        reset. The model's measured delta-against-r curve comes with the model.
-       Over 40 samples at tt the same comparator reads 3.70 mV sigma and
-       9.54 mV worst (``signoff sim signoff/ovelta.toml comp --corner tt
-       --samples 40``, on the tree of commit a92d6a3): the rows' 12 samples
-       give 2.64 mV, and the margin to 4 mV is thinner than that figure says.
+       Over 40 samples at tt (``signoff sim signoff/ovelta.toml comp
+       --corner tt --samples 40``) the first sizes (6/0.6 um pair) read
+       3.70 to 4.29 mV sigma, though 12 samples had read 2.64 mV; the pair
+       is now 8.5/0.85 um and the latch twice its area, 3.16 mV sigma and
+       9.71 mV worst over 40 samples (``doc/design_failures.md``).
      - Rows comp_offset_sigma (sigma <= 4 mV) and comp_offset (every sample
        within 12 mV), 12 samples; row copy_error over the whole residue range.
    * - 13

@@ -157,12 +157,18 @@ points, 358 PSP devices), and each variant below gave the same two codes:
    nodes between that settling and the copy (benches/taps.tcl), which would
    then need a delay of its own before the copy.
 10. The comparator's two clock-buffer stages removed, the sarclk's output
-   stage (sized up to 0.45/0.6 um) driving the tail and precharge gates
-   directly: 77,395 iterations with attempt 9 (-5.7% more). Reverted: over
-   40 mismatch samples at tt (`signoff sim signoff/ovelta.toml comp
-   --corner tt --samples 40`) the comparator offset read 4.26 mV sigma and
-   12.4 mV worst, against 3.70 mV and 9.54 mV for the buffered clock on the
-   same 40 samples; the slower edge at the tail costs offset.
+   stage (0.45/0.6 um instead of 0.3/0.45 um) driving the tail and
+   precharge gates directly: 77,395 iterations with attempt 9 (5.7% fewer
+   than attempt 9 alone), codes unchanged. Over 40 mismatch samples at tt
+   (`signoff sim signoff/ovelta.toml comp --corner tt --samples 40`) the
+   comparator offset first read 4.26 mV sigma and 12.4 mV worst against
+   3.70 and 9.54 mV with the buffers. But four devices fewer at the head of
+   the cell shift every later mismatch draw: with the old buffers moved to
+   the end of the cell, so that the draws line up, the buffered comparator
+   read 4.29 mV sigma and 12.5 mV worst on the same samples, and a three
+   times wider NAND stack in the sarclk (a sharper clock edge) read 4.26 mV.
+   So the buffers bought no offset; kept (see 'Comparator offset near
+   4 mV, not 2.6 mV' for what those samples showed).
 11. One enable a rail instead of one a plate in the drivers (ovelta_drv:
    one PMOS and one NMOS enable a side feed the switches through two rails,
    each enable as wide as the switches it serves; 56 devices instead of 76,
@@ -172,6 +178,9 @@ points, 358 PSP devices), and each variant below gave the same two codes:
    An earlier variant with shared rails had stopped the transient (see
    'Shared driver rails stopped the transient'); that run was made before
    chgtol 1e-15.
+With attempts 10 and 11 and the larger comparator pair and latch
+('Comparator offset near 4 mV, not 2.6 mV') the same deck took ITER10
+iterations on 334 PSP devices.
 So the decisions that are not used for a bit (the first times the sum, the
 seventh the residue unit) and the comparator's clock edges are where points
 could still be saved, but not without a delay element for the copy or a
@@ -443,6 +452,21 @@ copy. Not yet mended: the locked row copy_error runs nominal devices, and
 the architecture asks for 3% on every seed, which the nominal 2.2% plus
 these parts exceeds on samples 1 and 3; listed in `signoff/pending`
 (copy_mismatch).
+
+## Comparator offset near 4 mV, not 2.6 mV
+The rows comp_offset_sigma and comp_offset read 2.64 mV sigma and 6.20 mV
+worst over their 12 samples at tt. Over 40 samples the same comparator read
+3.70 mV and 9.54 mV, and 4.29 mV and 12.5 mV with its mismatch draws
+shifted by four devices (attempt 10 under 'Cost of a conversion cycle'):
+its sigma is about 4 mV, and the 12 samples had only given a low draw. The
+sizes below had been set from A_VT: 2.9 mV for the 6/0.6 um pair and
+2.75 mV measured for the latch alone, which add to 4.0 mV.
+Fix: twice the area at the same W/L, the pair 8.5/0.85 um (two fingers) and
+the latch 1.13/0.37 um (NMOS) and 0.85/0.37 um (PMOS). On the same 40
+samples (draws lined up, the widths scale each draw) it reads 3.16 mV
+sigma and 9.71 mV worst, against 4.26 and 12.4 mV. The decision takes 0.77
+to 0.82 ns instead of 0.64 to 0.68 ns, and the comparator's own power
+rises from 0.40-0.60 to 0.58-0.84 uW over the samples (comp, tt).
 
 ## Input pair alone could not reach 4 mV
 Mismatch seeds of the first-cut comparator read 8.2 mV sigma at tt (12
