@@ -3,12 +3,13 @@
 * both taking the inverted code bit. The switches of one side meet in two
 * rails, u (to VREF) and v (to VSS), and one PMOS and one NMOS enable a
 * side connect those rails while conv is high, so with conv low every plate
-* floats and the sampler owns the plates. Widths scale with the group so
-* that every plate settles to 0.03% in 12 ns at slow; each enable is as wide
-* as the switches it serves. One enable a rail instead of one a plate saves
-* 20 devices, which every time point of the converter decks evaluates; while
-* tracking the plates of a side meet through the floating rail, all at the
-* same input.
+* floats and the sampler owns the plates. The switch widths scale with the
+* group; they were sized for 0.03% in 12 ns at slow with an enable of the
+* same width in series, and each rail's enable is as wide as the six
+* switches it serves. One enable a rail instead of one a plate saves
+* 20 devices, which every time point of the converter decks evaluates.
+* While tracking the NMOS switches are on, so the plates of a side meet on
+* their v rail, all at the same input, and the u rail floats.
 .subckt ovelta_drv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 + dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 conv vref vdda vss
 
@@ -25,7 +26,7 @@ XCW2 convb vss cparasitic c=10f
 
 * P side
 * enables of the rails, each as wide as the six switches it serves
-XEPp up convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=17.08u pd=17.08u
+XEPp up convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=16.88u pd=16.88u
 XENp vp convg vss vss sg13_lv_nmos w=4.1u l=0.13u as=1.394p ad=1.394p ps=8.88u pd=8.88u
 * group 5, 16 units
 XIp5P ep5 dp5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -59,7 +60,7 @@ XSPp0 bp0 ep0 up vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XSNp0 bp0 ep0 vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * N side
-XEPn un convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=17.08u pd=17.08u
+XEPn un convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=16.88u pd=16.88u
 XENn vn convg vss vss sg13_lv_nmos w=4.1u l=0.13u as=1.394p ad=1.394p ps=8.88u pd=8.88u
 * group 5, 16 units
 XIn5P en5 dn5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

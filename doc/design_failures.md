@@ -179,8 +179,10 @@ points, 358 PSP devices), and each variant below gave the same two codes:
    'Shared driver rails stopped the transient'); that run was made before
    chgtol 1e-15.
 With attempts 10 and 11 and the larger comparator pair and latch
-('Comparator offset near 4 mV, not 2.6 mV') the same deck took ITER10
-iterations on 334 PSP devices.
+('Comparator offset near 4 mV, not 2.6 mV') the same deck took 85,591
+iterations on 334 PSP devices, 12% fewer device evaluations than the 90,817
+iterations on 358 devices of the tree of commit a92d6a3, with the same two
+codes.
 So the decisions that are not used for a bit (the first times the sum, the
 seventh the residue unit) and the comparator's clock edges are where points
 could still be saved, but not without a delay element for the copy or a
@@ -459,8 +461,9 @@ worst over their 12 samples at tt. Over 40 samples the same comparator read
 3.70 mV and 9.54 mV, and 4.29 mV and 12.5 mV with its mismatch draws
 shifted by four devices (attempt 10 under 'Cost of a conversion cycle'):
 its sigma is about 4 mV, and the 12 samples had only given a low draw. The
-sizes below had been set from A_VT: 2.9 mV for the 6/0.6 um pair and
-2.75 mV measured for the latch alone, which add to 4.0 mV.
+sizes had been set from A_VT (2.9 mV for the 6/0.6 um pair) and a latch
+four times the area of the one whose mismatch alone gave 2.75 mV ('Input
+pair alone could not reach 4 mV').
 Fix: twice the area at the same W/L, the pair 8.5/0.85 um (two fingers) and
 the latch 1.13/0.37 um (NMOS) and 0.85/0.37 um (PMOS). On the same 40
 samples (draws lined up, the widths scale each draw) it reads 3.16 mV
