@@ -42,7 +42,7 @@ that failed is in `signoff/pending`, as the model, logic and flow rows are
 not built yet) after 8,781 s; the whole run took 147 minutes of wall time
 and 1,023 minutes of CPU (user 1,020 min, sys 2.4 min), beyond CI's 120
 minutes. The six dc decks took 6,574 to 7,242 s each, so with the
-committed limit of 110 minutes four of them would have been stopped. All
+committed limit of 110 minutes (6,600 s) five of them would have been stopped. All
 figures are on the schematic: every analog block is transistors with
 junction areas and estimated wire loads, the logic is the RTL through
 d_cosim, and no layout is extracted yet, so rows that the specification

@@ -183,6 +183,12 @@ With attempts 10 and 11 and the larger comparator pair and latch
 iterations on 334 PSP devices, 12% fewer device evaluations than the 90,817
 iterations on 358 devices of the tree of commit a92d6a3, with the same two
 codes.
+A run of `.ci/run` on a clean clone of commit 31fefa3 (attempts 10 and 11
+and the larger comparator), with only the dc bench's limit raised to 200
+minutes, read 63.8 s a cycle at tt (cpu_s_per_cycle) and took 147 minutes
+of wall time and 1,023 minutes of CPU on this machine; its dc decks took
+110 to 121 minutes each, beyond the 110-minute bench limit and, with the
+rest, beyond CI's 120 minutes.
 So the decisions that are not used for a bit (the first times the sum, the
 seventh the residue unit) and the comparator's clock edges are where points
 could still be saved, but not without a delay element for the copy or a
