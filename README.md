@@ -76,9 +76,10 @@ that trim (3.05%, 3.19% and 2.04% at tt, slow and fast), its settling part
 is 1.04%, 4.60% and 0.50%. The loaded open-loop gain of the OTA (ota_loop,
 same run) is 56.9, 58.0 and 55.0 dB, its current 4.41 uA at tt. In the taps
 runs of the same run the copy part of the tap error is 2.94%, 3.93% and
-3.69% and the sum part 1.83%, 2.16% and 1.83%; the tap check at fast rose
-from 2.83% to 3.26% with the larger comparator pair, whose gate is part of
-the top-node load. ota_reset_pm takes the whole reset loop, read at the OTA
+3.69% and the sum part 1.83%, 2.16% and 1.83%; the tap check at fast read
+2.83% in the CI of commit 5480883, 2.88% with the drivers' shared rails
+alone (taps at fast, run outside CI) and 3.26% here, with the comparator's
+changes as well; what in those changes moves it was not measured. ota_reset_pm takes the whole reset loop, read at the OTA
 outputs, as well as the break at the virtual ground (row 28 of
 `doc/design_review.rst`). The comparator's pair and latch now have twice
 the area: over 40 mismatch samples at tt the first sizes had read 3.70 to

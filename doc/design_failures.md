@@ -190,9 +190,9 @@ of wall time and 1,023 minutes of CPU on this machine; its dc decks took
 110 to 121 minutes each, beyond the 110-minute bench limit and, with the
 rest, beyond CI's 120 minutes.
 So the decisions that are not used for a bit (the first times the sum, the
-seventh the residue unit) and the comparator's clock edges are where points
-could still be saved, but not without a delay element for the copy or a
-weaker comparator; a cycle of that deck still takes about 5,200 accepted
+seventh the residue unit) are where points could still be saved, but not
+without a delay element of its own before the copy; a cycle of that deck
+(attempts before 9) takes about 5,200 accepted
 time points at tt, 460 to 600 of them in the 10 to 20 ns around each
 comparator firing.
 
