@@ -1,10 +1,12 @@
 * Ovelta whole-converter bench drives
 * Supplies from {vdd}, VREF through 50 Ohm and 1 nH, the clock (1 MHz, high
-* 250 ns = track) with 100 ps edges through a kit inverter, reset pulsed from
-* 0.1 to 0.5 us and again for 0.4 us from trst2 (set by the deck, beyond its
-* run where one reset is enough), inputs inps/inns (set by the deck) through
-* 200 Ohm each, and a kit inverter on every output pin. Conversion n samples
-* at 1.25 + n us and its code comes out with dvalid at 2 + n us.
+* 250 ns = track) with 100 ps edges, reset pulsed from 0.1 to 0.5 us and
+* again for 0.4 us from trst2 (set by the deck, beyond its run where one
+* reset is enough), inputs inps/inns (set by the deck) through 200 Ohm each.
+* Conversion n samples at 1.25 + n us and its code comes out with dvalid at
+* 2 + n us. clk and rst_n enter only the logic's input bridge and the output
+* pins are bridge outputs, so the decks carry no inverters on them: a kit
+* inverter on each cost 16 devices in every time point and changes no code.
 
 .include ../cells/ovelta.spice
 
@@ -25,23 +27,13 @@ VREFS vrefs 0 {vref}
 RREF vrefs vrefl 50
 LREF vrefl vref 1n
 
-* clock and reset through kit inverters
-VCLK clkb 0 PULSE({vdd} 0 1u 100p 100p 250n 1u)
-XCLK clk clkb vdda 0 sg13g2_inv_1
-VRST rstb 0 PWL(0 0 0.1u 0 0.1001u {vdd} 0.5u {vdd} 0.5001u 0
-+ {trst2} 0 {trst2+0.1n} {vdd} {trst2+0.4u} {vdd} {trst2+0.4u+0.1n} 0)
-XRST rst_n rstb vdda 0 sg13g2_inv_1
+* clock and reset
+VCLK clk 0 PULSE(0 {vdd} 1u 100p 100p 250n 1u)
+VRST rst_n 0 PWL(0 {vdd} 0.1u {vdd} 0.1001u 0 0.5u 0 0.5001u {vdd}
++ {trst2} {vdd} {trst2+0.1n} 0 {trst2+0.4u} 0 {trst2+0.4u+0.1n} {vdd})
 
 * input source impedance
 RINP inps inp 200
 RINN inns inn 200
 
 XADC inp inn vref clk rst_n dout4 dout3 dout2 dout1 dout0 dvalid vdda vddd 0 ovelta
-
-* output pin loads
-XL4 l4 dout4 vddd 0 sg13g2_inv_1
-XL3 l3 dout3 vddd 0 sg13g2_inv_1
-XL2 l2 dout2 vddd 0 sg13g2_inv_1
-XL1 l1 dout1 vddd 0 sg13g2_inv_1
-XL0 l0 dout0 vddd 0 sg13g2_inv_1
-XLV lv dvalid vddd 0 sg13g2_inv_1

@@ -53,10 +53,10 @@ VCONV convb 0 PWL(0 {vdd} {tper+tsum+7n} {vdd} {tper+tsum+7.1n} 0 {tper+tclk} 0 
 XCONV conv convb vdda 0 sg13g2_inv_1
 XOFF off vdda vdda 0 sg13g2_inv_1
 
-* code 16 with the residue switch: P 100001, N 011111
+* code 16 with the residue switch: P 100001, N 011111 (commands active low)
 Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda 0 ovelta_sampler
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
-+ vdda 0 0 0 0 vdda 0 vdda vdda vdda vdda vdda conv vref vdda 0 ovelta_drv
++ 0 vdda vdda vdda vdda 0 vdda 0 0 0 0 0 conv vref vdda 0 ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 0 ovelta_cdac
 Xfir tp tn vgp vgn outp outn ts rst sum sum off wr wr off son vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota

@@ -9,7 +9,7 @@
 * sampling, CDAC and its drivers
 Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda vss ovelta_sampler
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
-+ dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 conv vref vdda vss ovelta_drv
++ dpb5 dpb4 dpb3 dpb2 dpb1 dpb0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 conv vref vdda vss ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 vss ovelta_cdac
 
 * comparator and its asynchronous clock
@@ -30,14 +30,15 @@ Ain [clk rst_n cmpp cmpn valid] [lclk lrstn lcmpp lcmpn lvalid] ovelta_logic_in
 
 * control logic, one input and one output vector
 Actl [lclk lrstn lcmpp lcmpn lvalid]
-+ [ltrk lconv ldp5 ldp4 ldp3 ldp2 ldp1 ldp0 ldn5 ldn4 ldn3 ldn2 ldn1 ldn0
++ [ltrk lconv ldpb5 ldpb4 ldpb3 ldpb2 ldpb1 ldpb0 ldnb5 ldnb4 ldnb3 ldnb2 ldnb1 ldnb0
 + len lts lrst ls1 ls2a ls2b lw1 lw2a lw2b ld4 ld3 ld2 ld1 ld0 ldvalid] ovelta_ctrl
 .model ovelta_ctrl d_cosim simulation="$ROOT/build/rtl/ovelta_ctrl.so" delay=0.8n
 
-* logic outputs to the analog blocks' own buffers and to the output pins
-Aout [ltrk lconv ldp5 ldp4 ldp3 ldp2 ldp1 ldp0 ldn5 ldn4 ldn3 ldn2 ldn1 ldn0
+* logic outputs to the analog blocks and to the output pins
+* The plate commands dpbK/dnbK (active low) drive the driver switches' gates.
+Aout [ltrk lconv ldpb5 ldpb4 ldpb3 ldpb2 ldpb1 ldpb0 ldnb5 ldnb4 ldnb3 ldnb2 ldnb1 ldnb0
 + len lts lrst ls1 ls2a ls2b lw1 lw2a lw2b ld4 ld3 ld2 ld1 ld0 ldvalid]
-+ [trk conv dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0
++ [trk conv dpb5 dpb4 dpb3 dpb2 dpb1 dpb0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0
 + en ts rst s1 s2a s2b w1 w2a w2b dout4 dout3 dout2 dout1 dout0 dvalid] ovelta_logic_out
 .model ovelta_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.3n t_fall=0.3n input_load=1f
 .ends ovelta

@@ -1,6 +1,9 @@
 * Ovelta CDAC drivers
 * Each plate has a VREF path (PMOS switch) and a VSS path (NMOS switch),
-* both taking the inverted code bit. The switches of one side meet in two
+* both gated by the plate's active-low command dpbK/dnbK, low for VREF. The
+* logic's output cells drive those gates directly: an inverter a plate here
+* added 24 devices, which every time point of the converter decks evaluates,
+* and a sharp edge after each 0.3 ns logic edge. The switches of one side meet in two
 * rails, u (to VREF) and v (to VSS), and one PMOS and one NMOS enable a
 * side connect those rails while conv is high, so with conv low every plate
 * floats and the sampler owns the plates. The switch widths scale with the
@@ -11,7 +14,7 @@
 * While tracking the NMOS switches are on, so the plates of a side meet on
 * their v rail, all at the same input, and the u rail floats.
 .subckt ovelta_drv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
-+ dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 conv vref vdda vss
++ dpb5 dpb4 dpb3 dpb2 dpb1 dpb0 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0 conv vref vdda vss
 
 * conv buffer
 * The drivers come on about 2 ns after conv rises and go off at once when it
@@ -29,69 +32,45 @@ XCW2 convb vss cparasitic c=10f
 XEPp up convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=16.88u pd=16.88u
 XENp vp convg vss vss sg13_lv_nmos w=4.1u l=0.13u as=1.394p ad=1.394p ps=8.88u pd=8.88u
 * group 5, 16 units
-XIp5P ep5 dp5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp5N ep5 dp5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp5 bp5 ep5 up vref sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNp5 bp5 ep5 vp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPp5 bp5 dpb5 up vref sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSNp5 bp5 dpb5 vp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * group 4, 8 units
-XIp4P ep4 dp4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp4N ep4 dp4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp4 bp4 ep4 up vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSNp4 bp4 ep4 vp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPp4 bp4 dpb4 up vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSNp4 bp4 dpb4 vp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * group 3, 4 units
-XIp3P ep3 dp3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp3N ep3 dp3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp3 bp3 ep3 up vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSNp3 bp3 ep3 vp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSPp3 bp3 dpb3 up vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSNp3 bp3 dpb3 vp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * group 2, 2 units
-XIp2P ep2 dp2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp2N ep2 dp2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp2 bp2 ep2 up vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSNp2 bp2 ep2 vp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSPp2 bp2 dpb2 up vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNp2 bp2 dpb2 vp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group 1, 1 unit
-XIp1P ep1 dp1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp1N ep1 dp1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp1 bp1 ep1 up vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSNp1 bp1 ep1 vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPp1 bp1 dpb1 up vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSNp1 bp1 dpb1 vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * group 0, residue unit
-XIp0P ep0 dp0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIp0N ep0 dp0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPp0 bp0 ep0 up vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSNp0 bp0 ep0 vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPp0 bp0 dpb0 up vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSNp0 bp0 dpb0 vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * N side
 XEPn un convb vref vref sg13_lv_pmos w=8.1u l=0.13u as=2.754p ad=2.754p ps=16.88u pd=16.88u
 XENn vn convg vss vss sg13_lv_nmos w=4.1u l=0.13u as=1.394p ad=1.394p ps=8.88u pd=8.88u
 * group 5, 16 units
-XIn5P en5 dn5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn5N en5 dn5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn5 bn5 en5 un vref sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNn5 bn5 en5 vn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSPn5 bn5 dnb5 un vref sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSNn5 bn5 dnb5 vn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * group 4, 8 units
-XIn4P en4 dn4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn4N en4 dn4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn4 bn4 en4 un vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSNn4 bn4 en4 vn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSPn4 bn4 dnb4 un vref sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSNn4 bn4 dnb4 vn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * group 3, 4 units
-XIn3P en3 dn3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn3N en3 dn3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn3 bn3 en3 un vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSNn3 bn3 en3 vn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSPn3 bn3 dnb3 un vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSNn3 bn3 dnb3 vn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * group 2, 2 units
-XIn2P en2 dn2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn2N en2 dn2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn2 bn2 en2 un vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSNn2 bn2 en2 vn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSPn2 bn2 dnb2 un vref sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSNn2 bn2 dnb2 vn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * group 1, 1 unit
-XIn1P en1 dn1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn1N en1 dn1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn1 bn1 en1 un vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSNn1 bn1 en1 vn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPn1 bn1 dnb1 un vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSNn1 bn1 dnb1 vn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * group 0, residue unit
-XIn0P en0 dn0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XIn0N en0 dn0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSPn0 bn0 en0 un vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XSNn0 bn0 en0 vn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSPn0 bn0 dnb0 un vref sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSNn0 bn0 dnb0 vn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * rail wiring along the six drivers of a side
 XWUP up vss cparasitic c=5f

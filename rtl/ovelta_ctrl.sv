@@ -210,6 +210,8 @@ module ovelta_ctrl (
   assign dvalid = rst_n & (mark ^ seen);
 
   // Pack outputs
-  assign out = {trk, conv, dp, dn, en, ts, rst, s1, s2a, s2b, w1, w2a, w2b, dout, dvalid};
+  // The plate commands leave active low (dpb = ~dp, low for VREF): the output
+  // cells drive the switch gates of ovelta_drv directly.
+  assign out = {trk, conv, ~dp, ~dn, en, ts, rst, s1, s2a, s2b, w1, w2a, w2b, dout, dvalid};
 
 endmodule

@@ -17,8 +17,8 @@ module tb_ovelta_ctrl;
   // Unpack outputs
   wire       trk    = out[28];
   wire       conv   = out[27];
-  wire [5:0] dp     = out[26:21];
-  wire [5:0] dn     = out[20:15];
+  wire [5:0] dp     = ~out[26:21];  // plate commands leave active low
+  wire [5:0] dn     = ~out[20:15];
   wire       en     = out[14];
   wire       ts     = out[13];
   wire       rst    = out[12];
@@ -139,7 +139,7 @@ module tb_ovelta_ctrl;
   logic       e_skip;
 
   function automatic logic [28:0] expected_out;
-    expected_out = {e_trk, e_conv, e_dp, e_dn, e_en, e_ts, e_rst, e_s1, e_s2a, e_s2b,
+    expected_out = {e_trk, e_conv, ~e_dp, ~e_dn, e_en, e_ts, e_rst, e_s1, e_s2a, e_s2b,
                     e_w1, e_w2a, e_w2b, e_dout, e_dvalid};
   endfunction
 
@@ -581,7 +581,7 @@ module tb_ovelta_ctrl;
     #0.3 check_pulse();
     #59.7 rst_n = 1'b0;
     #0.3;
-    check(out === 29'b1_0_000000_000000_0_1_1_000_000_00000_0, "reset outputs in the middle of a conversion");
+    check(out === 29'b1_0_111111_111111_0_1_1_000_000_00000_0, "reset outputs in the middle of a conversion");
     #100 rst_n = 1'b1;
     extra_clk_level = 1'b0;
     extra_pulses = 2;
