@@ -24,8 +24,8 @@ Ctp tp 0 975f
 Ctn tn 0 975f
 
 * loop under test
-XCOMP tp tn clkc outp outn valid vddc 0 ovelta_comp
-XCLOCK en valid clkc ibn vddk 0 ovelta_sarclk
+XCOMP tp tn clkc outp outn valid validb vddc 0 ovelta_comp
+XCLOCK en validb clkc ibn vddk 0 ovelta_sarclk
 
 * logic bridge loads
 Cop outp 0 2f

@@ -105,7 +105,7 @@ Xfir tp tn vgp vgn outp outn ts rst off off off wr wr off son vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota
 Xbias ibn vcm vdda 0 ovelta_bias
 * the comparator's input load on the top nodes
-Xcmp tp tn off cmpp cmpn valid vdda 0 ovelta_comp
+Xcmp tp tn off cmpp cmpn valid validb vdda 0 ovelta_comp
 
 .control
 set num_threads=1

@@ -61,7 +61,7 @@ Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 0 ovelta_cdac
 Xfir tp tn vgp vgn outp outn ts rst sum sum off wr wr off son vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota
 Xbias ibn vcm vdda 0 ovelta_bias
-Xcmp tp tn off cmpp cmpn valid vdda 0 ovelta_comp
+Xcmp tp tn off cmpp cmpn valid validb vdda 0 ovelta_comp
 
 .control
 set num_threads=1

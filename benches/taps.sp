@@ -59,13 +59,13 @@ VINN inns 0 PWL(0 {0.5-x0/2} {toff+1.6u} {0.5-x0/2} {toff+1.61u} {0.5-x1/2}
 * conversions from that reset
 .control
 set num_threads=1
-save v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
+save v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
 + v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an)
 + v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)
 tran 1n 15.35u 5.6u 2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata taps.dat v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
+wrdata taps.dat v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
 + v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an)
 + v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)
 .endc

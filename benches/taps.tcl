@@ -57,7 +57,7 @@ if {[dict exists $options --file]} {
 
 # Read waveform table
 lassign [read_table $path 2 two] header rows
-set names {tp tn ts clkc s1 s2a s2b c1p c1n c2ap c2an c2bp c2bn}
+set names {tp tn ts clkc tsb s1 s2a s2b c1p c1n c2ap c2an c2bp c2bn}
 if {![regexp -nocase {^time$} [lindex $header 0]]} {
     fail "first column of $path is '[lindex $header 0]', expected time"
 }
@@ -101,32 +101,45 @@ proc differential {rows plus minus time} {
     return [expr {[value_at $rows $plus $time] - [value_at $rows $minus $time]}]
 }
 
-# Find sampling edges and comparator clocks
+# Find sampling edges, comparator clocks and top-switch closings
 # ts falls once a conversion, at the sampling edge, where the top nodes still
-# sit on the virtual grounds. The comparator clock rises seven times a
-# conversion: the first starts a decision with the drivers off while C1 and
-# C2 are still on the top nodes, the last starts the decision on the residue.
-# Each reading is taken as that clock starts, so the comparator's kickback
-# and the switching at the end of the sum lie after it.
+# sit on the virtual grounds. The comparator clock rises six times a
+# conversion; the first starts a decision with the drivers off while C1 and
+# C2 are still on the top nodes, and the step is read as that clock starts,
+# so the comparator's kickback and the switching at the end of the sum lie
+# after it. The residue is read as the top switch's p gate tsb first falls
+# through 90% of the supply after the sampling edge, before the switch's
+# gates have coupled more than a tenth of their swing into the top nodes:
+# the FIR cell holds the top switch open until the last plates have
+# settled, and the copy starts after it. A closing by ts (the clock rise, or
+# a skipped copy) carries no copied residue.
 set half [expr {$vdd / 2.0}]
 set samples [crossings $rows $column(ts) $half fall]
 set clocks [crossings $rows $column(clkc) $half rise]
+set closings [crossings $rows $column(tsb) [expr {0.9 * $vdd}] fall]
+set ts_rises [crossings $rows $column(ts) [expr {0.1 * $vdd}] rise]
 set end_time [lindex $rows end 0]
 set last [expr {$first + $sums - 1}]
 if {[llength $samples] < $last + 1} {
     fail "found [llength $samples] sampling edges, need conversions 0 to $last"
 }
-puts "found [llength $samples] sampling edges and [llength $clocks] comparator clocks"
+puts "found [llength $samples] sampling edges, [llength $clocks] comparator clocks and [llength $closings] top-switch closings"
+
+# Times of a list inside an interval
+proc inside {times start stop} {
+    set found {}
+    foreach time $times {
+        if {$time > $start && $time < $stop} {
+            lappend found $time
+        }
+    }
+    return $found
+}
 
 for {set k 0} {$k <= $last} {incr k} {
     set start [lindex $samples $k]
     set stop [expr {$k + 1 < [llength $samples] ? [lindex $samples [expr {$k + 1}]] : $end_time}]
-    set inside {}
-    foreach time $clocks {
-        if {$time > $start && $time < $stop} {
-            lappend inside $time
-        }
-    }
+    set inside [inside $clocks $start $stop]
     set track($k) [differential $rows $column(tp) $column(tn) $start]
     if {$k >= $first} {
         if {[llength $inside] < 1} {
@@ -138,10 +151,18 @@ for {set k 0} {$k <= $last} {incr k} {
         if {$k + 1 >= [llength $samples]} {
             fail "conversion $k does not end before the data"
         }
-        if {[llength $inside] < 2} {
-            fail "conversion $k has [llength $inside] comparator clocks, need at least 2"
+        set closing [inside $closings $start $stop]
+        if {[llength $inside] < 1} {
+            fail "conversion $k has no comparator clock after its sampling edge"
         }
-        set residue($k) [expr {[differential $rows $column(tp) $column(tn) [lindex $inside end]] - $track($k)}]
+        set commands [inside $ts_rises $start $stop]
+        if {[llength $closing] < 1 || ([llength $commands] > 0 && [lindex $closing 0] >= [lindex $commands 0])} {
+            fail "conversion $k has no top-switch closing for a copy, before ts rises, after its sampling edge"
+        }
+        if {[lindex $closing 0] < [lindex $inside end]} {
+            fail "conversion $k closes its top switch before its last comparator clock"
+        }
+        set residue($k) [expr {[differential $rows $column(tp) $column(tn) [lindex $closing 0]] - $track($k)}]
         puts [format "residue%d_mv = %.6g" $k [expr {1e3 * $residue($k)}]]
     }
 }

@@ -13,8 +13,8 @@ Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 vss ovelta_cdac
 
 * comparator and its asynchronous clock
-Xcmp tp tn clkc cmpp cmpn valid vdda vss ovelta_comp
-Xclk en valid clkc ibn vdda vss ovelta_sarclk
+Xcmp tp tn clkc cmpp cmpn valid validb vdda vss ovelta_comp
+Xclk en validb clkc ibn vdda vss ovelta_sarclk
 
 * residue copy and FIR taps
 Xota vgp vgn outp outn rst vcm ibn vdda vss ovelta_ota

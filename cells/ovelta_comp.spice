@@ -1,5 +1,5 @@
 * StrongARM comparator with SR latch
-.subckt ovelta_comp inp inn clk outp outn valid vdda vss
+.subckt ovelta_comp inp inn clk outp outn valid validb vdda vss
 
 * clock
 * The sarclk's output stage drives the tail and the four precharge gates
@@ -60,20 +60,23 @@ XCW7 outn vss cparasitic c=1f
 * detect completion with AOI22
 * The winning side is complete once its output has risen, which is the
 * last latch node to settle, so valid trails settled outputs by two gates.
-XV1 done_b xpb v1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XV1 validb xpb v1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XV2 v1 outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XV3 done_b xnb v2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XV3 validb xnb v2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XV4 v2 outn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XV5 vp xpb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XV6 vp outp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XV7 done_b xnb vp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XV8 done_b outn vp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XV7 validb xnb vp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XV8 validb outn vp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * buffer valid
 * The completion gate already waits for the settled latch output, so one
 * inverter is enough; each extra stage costs simulation steps on every
-* decision.
-XV13 valid done_b vss vss sg13_lv_nmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u   $ drives sarclk and a logic bridge
-XV14 valid done_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* decision. The sarclk takes validb itself, one edge earlier than valid:
+* an inverter of valid there put two more sequential edges into every
+* firing of the loop.
+XV13 valid validb vss vss sg13_lv_nmos w=0.22u l=0.13u as=0.0748p ad=0.0748p ps=1.12u pd=1.12u   $ drives a logic bridge
+XV14 valid validb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCW8 valid vss cparasitic c=1f
+XCW9 validb vss cparasitic c=1f   $ wire to the sarclk
 .ends ovelta_comp

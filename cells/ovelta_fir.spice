@@ -6,14 +6,23 @@
 * bottom plates are still held on the input.
 .subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss
 
-* reset-off level rsti, high once the reset's n gate is low
-XPri rsti rstg vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNri rsti rstg vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset-off level rsti, high some 10 ns after the reset's n gate is low
+* The logic ends the conversion at the decision of bit 1 and opens the OTA
+* reset there, while bit 1's plates and the residue unit are still moving.
+* The slow rise holds the top switch open until the residue has settled on
+* the top nodes, where the tap check reads it as the top switch starts to
+* close; a seventh comparator firing used to time this wait, at about 550
+* time points a cycle in the converter decks. The fall is fast: at the clock
+* rise ts closes the top switch anyway.
+XPri rsti rstg vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow rise into XCri
+XNri rsti rstg vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast fall
+XCri rsti vss cap_cmim w=4.4u l=4.4u $ 29 fF delay load
 
 * top-switch gate: NOR of ts and rsti, then tsg
-* With a copy the top switch closes once the OTA reset is fully open, and the
-* logic's ts stays low until the clock rise; ts closes it at the clock rise
-* and after a skipped copy, whose reset stays closed.
+* With a copy the top switch closes once the OTA reset is fully open and
+* rsti has risen, and the logic's ts stays low until the clock rise; ts
+* closes it at the clock rise and after a skipped copy, whose reset stays
+* closed.
 XPts1 tsx ts vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPts2 tsb rsti tsx vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ series pair, opens the top switch at the sampling edge
 XNts1 tsb ts vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -65,8 +74,6 @@ XNo4 son sonb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * edge. rstx = rst and (no write n gate high, or rstx already high): an OAI21
 * with its own output fed back, so a write switch that closes later leaves
 * the closed reset alone, and rst low opens it at once.
-XPr1 rstb rst vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNr1 rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * wnone: NOR of the write n gates
 XPr2 r1 w1g vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPr3 r2 w2ag r1 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u

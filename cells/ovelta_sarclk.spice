@@ -1,12 +1,9 @@
 * Asynchronous comparator clock
-.subckt ovelta_sarclk en valid clkc ibn vdda vss
-
-* invert valid
-* en comes from a logic output cell, which drives the two gates that take it
-* (XA1/XA3, XG1/XG4) directly; a buffer pair here cost four devices in every
-* time point of the converter decks.
-XI5 validb valid vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI6 validb valid vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* validb comes from the comparator's completion gate and en from a logic
+* output cell; each drives its gates here directly. An inverter of valid and
+* a buffer pair for en here cost six devices in every time point of the
+* converter decks and two sequential edges in every firing.
+.subckt ovelta_sarclk en validb clkc ibn vdda vss
 
 * arm when enabled and not valid
 XA1 armb en a1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

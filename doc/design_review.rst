@@ -117,14 +117,18 @@ says so and the item stands in ``signoff/pending``.
      - The RTL has no delays, and every ordered pair of switch edges is an
        interlock inside one cell or a signal returned from the cell that
        holds the earlier switch. In ``ovelta_fir`` the top switch closes
-       for a copy only once the OTA reset is fully open (the logic's ts
-       stays low until the clock rise when a copy is made), a write switch
+       for a copy only once the OTA reset is fully open and a slow reset-off
+       level has risen, about 11 ns later at tt, so that the last plates have
+       settled (the logic's ts stays low until the clock rise when a copy is
+       made), a write switch
        closes only once the reset is fully open, the reset closes only once
        every write switch is open, and a sum switch closes only once the top
        switch is open. ``ovelta_fir`` returns son, high while any sum switch
        is on, and the sampler keeps its gates closed while son is high. The
        drivers' enable falls at once and the sampling gates close 3 to 7 ns
-       later (delays in the cells).
+       later (delays in the cells); the logic holds the plate commands
+       through the clock-high half, so no plate moves while the write
+       switches open.
      - Bench ``order`` (row switch_order, every corner): the smallest margin
        of each ordered pair with simultaneous commands and with the sampler
        commanded 1 ns before the sums; ``tests/ctrl/tb_ovelta_ctrl.sv``
@@ -154,7 +158,8 @@ says so and the item stands in ``signoff/pending``.
      - serious
      - Bench ``taps`` measures the top-node step at each sum of conversions
        3 to 9 after reset against c1 r[n-1] - c2 r[n-2], the residues read on
-       the top nodes of the two conversions before, with input levels set so
+       the top nodes of the two conversions before as the top switch's p
+       gate starts to fall for the copy, with input levels set so
        that r[n-1] and r[n-2] differ in sign. The logic test fails a swapped
        C2 half in the RTL.
      - Row tap_check (every corner) and its planted fault, a FIR whose C2

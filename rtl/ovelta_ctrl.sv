@@ -46,32 +46,38 @@ module ovelta_ctrl (
 
   // Count decisions since clk fell
   // Thermometer code: step[k] is set by the k-th cmp_valid rise and saturates
-  // at 7, so later rises change nothing.
-  logic [7:1] step;
+  // at 6, so later rises change nothing. The first rise ends the sum, the
+  // second to sixth decide bits 5 to 1; the sixth also ends the conversion,
+  // and the FIR cell holds the copy off until the residue has settled.
+  logic [6:1] step;
   always_ff @(posedge cmp_valid or posedge convert_clear)
     if (convert_clear)   step <= '0;
-    else if (converting) step <= {step[6:1], 1'b1};
+    else if (converting) step <= {step[5:1], 1'b1};
 
   // Mark end of conversion
   logic eoc;
-  assign eoc = step[6] & ~step[7];
+  assign eoc = step[5] & ~step[6];
 
-  // Mark valid falls after the first and seventh rise
-  logic fall1, fall7;
+  // Mark valid falls after the first and sixth rise
+  logic fall1, fall6;
   always_ff @(negedge cmp_valid or posedge convert_clear)
     if (convert_clear) begin
       fall1 <= 1'b0;
-      fall7 <= 1'b0;
+      fall6 <= 1'b0;
     end else begin
       fall1 <= step[1];
-      fall7 <= step[7];
+      fall6 <= step[6];
     end
 
   // Load trial code and decide bits
   // dp and dn are separate registers, so a driver input never sees a decode.
   // The first trial is loaded at the first rise with the drivers still off.
-  always_ff @(posedge cmp_valid or posedge convert_clear)
-    if (convert_clear) begin
+  // They hold the code through the clk-high half, where the drivers are off
+  // and the sampler owns the plates: cleared at the clk rise, they moved the
+  // plates while the write switches were still opening, and the kick through
+  // the closed top switch added 0.4 to 1 mV to the held deltas.
+  always_ff @(posedge cmp_valid or negedge rst_n)
+    if (!rst_n) begin
       dp <= '0;
       dn <= '0;
     end else if (converting) begin
@@ -91,17 +97,18 @@ module ovelta_ctrl (
     end
 
   // Capture code at end of conversion
-  logic [4:0] code;
+  // The sixth rise decides bit 1 as it ends the conversion, so the code takes
+  // that bit from the comparator, with bits 5 to 2 from dp.
+  logic [4:0] code, decided;
+  assign decided = {dp[5:2], cmp_n};
   always_ff @(posedge cmp_valid or negedge rst_n)
     if (!rst_n)                  code <= '0;
-    else if (converting && eoc) code <= dp[5:1];
+    else if (converting && eoc) code <= decided;
 
   // Decide overload skip
-  // dp[5:1] is complete from the sixth rise on, so at the seventh rise it
-  // holds this cycle's code.
   logic [1:0] end_count;
   logic       end_code, skip;
-  assign end_code = (dp[5:1] == 5'd0) || (dp[5:1] == 5'd31);
+  assign end_code = (decided == 5'd0) || (decided == 5'd31);
   assign skip     = end_code && (end_count == 2'd2);
 
   // Flag a complete conversion and a made copy
@@ -189,17 +196,17 @@ module ovelta_ctrl (
 
   // Decode outputs
   // At the end of a conversion with a copy the FIR cell closes the top switch
-  // itself once the OTA reset is fully open, so ts rises there only for a
-  // skipped copy, whose reset stays closed. en, ts, the sum and the write
-  // switches see clk and rst_n themselves: each reaches the gate before the
-  // register clear it causes, so a clearing register cannot glitch them, and
-  // sel and the marks only change after ~clk has already opened the sum and
-  // write gates. dvalid sees rst_n itself for the same reason: a reset can
+  // itself once the OTA reset is open and the residue has settled, so ts
+  // rises there only for a skipped copy, whose reset stays closed. en, ts,
+  // the sum and the write switches see clk and rst_n themselves: each
+  // reaches the gate before the register clear it causes, so a clearing
+  // register cannot glitch them, and sel and the marks only change after
+  // ~clk has already opened the sum and write gates. dvalid sees rst_n itself for the same reason: a reset can
   // clear mark and seen together; every other output is one register.
   assign trk    = ~step[1];
   assign conv   = fall1;
-  assign en     = rst_n & live & ~clk & ~step[7];
-  assign ts     = clk | (fall7 & ~copying) | ~live | ~rst_n;
+  assign en     = rst_n & live & ~clk & ~step[6];
+  assign ts     = clk | (fall6 & ~copying) | ~live | ~rst_n;
   assign rst    = ~copying;
   assign s1     = sum_phase & ~empty1;
   assign s2a    = sum_phase & ~sel & ~empty2a;

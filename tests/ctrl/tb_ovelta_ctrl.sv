@@ -195,7 +195,7 @@ module tb_ovelta_ctrl;
     #0.2;
     if (e_live && !e_done) mark_caps(1'b1);
     e_w1 = 0; e_w2a = 0; e_w2b = 0; e_rst = 1; e_trk = 1;
-    e_conv = 0; e_dp = 0; e_dn = 0; e_en = 0;
+    e_conv = 0; e_en = 0;
     e_s1 = 0; e_s2a = 0; e_s2b = 0; e_ts = 1;
     if (e_live) e_sel = ~e_sel;
     e_dvalid = 0;
@@ -227,13 +227,14 @@ module tb_ovelta_ctrl;
         e_dn[i] = ~bit_value;
         e_dp[i-1] = 1'b1;
         e_dn[i-1] = (i == 1);
-      end else if (e_k == 7) begin
-        e_code = e_dp[5:1];
-        e_done = 1;
-        e_en = 0;
-        e_skip = is_end(e_code) && (e_history >= 2);
-        if (!e_skip) e_rst = 0;
-        mark_caps(e_skip);
+        if (e_k == 6) begin
+          e_code = e_dp[5:1];
+          e_done = 1;
+          e_en = 0;
+          e_skip = is_end(e_code) && (e_history >= 2);
+          if (!e_skip) e_rst = 0;
+          mark_caps(e_skip);
+        end
       end
     end
     compare(pick(high, "valid rise with clk high", $sformatf("valid rise k = %0d", e_k)));
@@ -247,7 +248,7 @@ module tb_ovelta_ctrl;
       // Ignore pulses before the first clk fall after reset and with clk high
     end else begin
       if (e_k >= 1) e_conv = 1;
-      if (e_k >= 7 && e_skip) e_ts = 1;
+      if (e_k >= 6 && e_skip) e_ts = 1;
     end
     compare(pick(high, "valid fall with clk high", $sformatf("valid fall k = %0d", e_k)));
   end
@@ -272,7 +273,7 @@ module tb_ovelta_ctrl;
   // Count comparator rises since clk fell
   always @(posedge cmp_valid) if (clk === 1'b0) begin
     k_now++;
-    if (k_now == 7) t_eoc = $realtime;
+    if (k_now == 6) t_eoc = $realtime;
   end
 
   // Hold outputs through the clk high half
@@ -335,7 +336,7 @@ module tb_ovelta_ctrl;
   // Check the charge and copy window
   // The write switches close as the sum ends, at the first comparator rise,
   // and hold the caps on the OTA outputs through the conversion; the OTA
-  // reset opens at the seventh rise; both return at clk rise, with the TGs
+  // reset opens at the sixth rise; both return at clk rise, with the TGs
   // and drivers.
   always @(posedge write_on) begin
     #0.05;
@@ -347,7 +348,7 @@ module tb_ovelta_ctrl;
 
   always @(negedge rst) if (rst_n) begin
     #0.05 check(write_on && clk === 1'b0 && t_eoc == t_rst_fall && t_write_rise < t_rst_fall,
-                "OTA reset released only at the seventh comparator rise, with the write caps on");
+                "OTA reset released only at the sixth comparator rise, with the write caps on");
   end
 
   always @(posedge rst) if (rst_n) begin
@@ -553,7 +554,7 @@ module tb_ovelta_ctrl;
     run_cycle(0.3, 1);
     run_cycle(6.5, 1);
     run_cycle(8.5, 1);
-    cmp_delay = 105.0;
+    cmp_delay = 123.0;  // the sixth rise comes 6 ns after the clk rise
     run_cycle(17.5, 0);
     cmp_delay = 20.0;
     run_cycle(18.5, 1);

@@ -21,15 +21,20 @@ proc run_taps {arguments {environment {}}} {
 # Conversion k samples at (k + 0.25) us. Its dictionary gives the track
 # level, the step of its sum, its residue, the sums made (s1, half a or b or
 # none) and the held deltas d1 and d2 at its sampling edge; d2 sits on the
-# summed half and the other half holds 0.3 V. Kickbacks of 5 mV follow the
-# first and last comparator clocks, the drivers move the top nodes after the
-# sum, and the top nodes go to the next track level after the residue, so
-# only the right instants read the right values. Levels in volts.
+# summed half and the other half holds 0.3 V. Kickbacks of 5 mV follow each
+# comparator clock and the drivers move the top nodes after the sum and
+# after each decision; the residue settles 5 ns after the last clock, the
+# top switch's p gate tsb falls 10 ns later and the copy then pulls the top
+# nodes 20 mV below the track level, and they go to the next track level at
+# the sampling edge, so only the right instants read the right values.
+# The key closing puts the tsb fall 'early', 5 ns before the last clock, or
+# 'none' leaves it out; at the clock rise tsb falls 0.2 ns after ts rises. Levels
+# in volts; the timeline holds the top switch's state, the supply for closed.
 proc write_taps {path conversions {vdd 1.2}} {
     set points {}
     set count [llength $conversions]
     set next_track [dict get [lindex $conversions 0] track]
-    lappend points [list 0.0 $next_track $vdd 0 0 0 0 0 0 0.3]
+    lappend points [list 0.0 $next_track $vdd 0 $vdd 0 0 0 0 0 0.3]
     for {set k 0} {$k < $count} {incr k} {
         set item [lindex $conversions $k]
         set track [dict get $item track]
@@ -43,17 +48,18 @@ proc write_taps {path conversions {vdd 1.2}} {
         set d2 [dict get $item d2]
         set da [expr {$half eq "b" ? 0.3 : $d2}]
         set db [expr {$half eq "b" ? $d2 : 0.3}]
-        set clocks [expr {[dict exists $item clocks] ? [dict get $item clocks] : 7}]
+        set clocks [expr {[dict exists $item clocks] ? [dict get $item clocks] : 6}]
+        set closing [expr {[dict exists $item closing] ? [dict get $item closing] : "late"}]
         set base [expr {($k + 0.25) * 1e-6}]
         set n 1e-9
         set sum [expr {$track + $step}]
-        # time vd ts clkc s1 s2a s2b d1 da db, relative times in ns
+        # time vd ts clkc closed s1 s2a s2b d1 da db, relative times in ns
         set timeline [list \
-            -100 $track $vdd 0 0 0 0 $d1 $da $db \
-            -0.05 $track $vdd 0 0 0 0 $d1 $da $db \
-            0.05 $track 0 0 $s1 $sa $sb $d1 $da $db \
-            2 $track 0 0 $s1 $sa $sb $d1 $da $db \
-            4 $sum 0 0 $s1 $sa $sb $d1 $da $db]
+            -100 $track $vdd 0 $vdd 0 0 0 $d1 $da $db \
+            -0.05 $track $vdd 0 $vdd 0 0 0 $d1 $da $db \
+            0.05 $track 0 0 0 $s1 $sa $sb $d1 $da $db \
+            2 $track 0 0 0 $s1 $sa $sb $d1 $da $db \
+            4 $sum 0 0 0 $s1 $sa $sb $d1 $da $db]
         set time 20.0
         set previous $sum
         for {set c 1} {$c <= $clocks} {incr c} {
@@ -62,25 +68,31 @@ proc write_taps {path conversions {vdd 1.2}} {
             } else {
                 set level [expr {$track + 0.05 * $c + 0.01}]
             }
-            if {$c == $clocks && $c > 1} {
-                lappend timeline [expr {$time - 15}] $previous 0 0 0 0 0 $d1 $da $db
-                lappend timeline [expr {$time - 10}] $level 0 0 0 0 0 $d1 $da $db
-                set previous $level
+            if {$c == $clocks && $closing eq "early"} {
+                lappend timeline [expr {$time - 5.05}] $previous 0 0 0 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time - 4.95}] $previous 0 0 $vdd 0 0 0 $d1 $da $db
             }
+            set closed [expr {$c == $clocks && $closing eq "early" ? $vdd : 0}]
             set on1 [expr {$c == 1 ? $s1 : 0}]
             set ona [expr {$c == 1 ? $sa : 0}]
             set onb [expr {$c == 1 ? $sb : 0}]
-            lappend timeline [expr {$time - 0.05}] $previous 0 0 $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 0.05}] $previous 0 $vdd $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 1}] [expr {$previous + 0.005}] 0 $vdd $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 2}] $previous 0 0 $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 3}] $previous 0 0 0 0 0 $d1 $da $db
-            if {$c < $clocks} {
-                lappend timeline [expr {$time + 5}] $level 0 0 0 0 0 $d1 $da $db
-                set previous $level
+            lappend timeline [expr {$time - 0.05}] $previous 0 0 $closed $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 0.05}] $previous 0 $vdd $closed $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 1}] [expr {$previous + 0.005}] 0 $vdd $closed $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 2}] $previous 0 0 $closed $on1 $ona $onb $d1 $da $db
+            lappend timeline [expr {$time + 3}] $previous 0 0 $closed 0 0 0 $d1 $da $db
+            lappend timeline [expr {$time + 5}] $level 0 0 $closed 0 0 0 $d1 $da $db
+            set previous $level
+            if {$c == $clocks && $closing eq "late"} {
+                set copied [expr {$track - 0.02}]
+                lappend timeline [expr {$time + 14.95}] $level 0 0 0 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time + 15.05}] $level 0 0 $vdd 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time + 17}] $copied 0 0 $vdd 0 0 0 $d1 $da $db
+                set previous $copied
             }
             set time [expr {$time + 30}]
         }
+        set closed [expr {$closing eq "none" ? 0 : $vdd}]
         if {$k + 1 < $count} {
             set next_track [dict get [lindex $conversions [expr {$k + 1}]] track]
             set next [lindex $conversions [expr {$k + 1}]]
@@ -93,20 +105,21 @@ proc write_taps {path conversions {vdd 1.2}} {
             set next_track $track
             lassign [list $d1 $da $db] nd1 nda ndb
         }
-        lappend timeline 250 $previous 0 0 0 0 0 $d1 $da $db
-        lappend timeline 260 $next_track 0 0 0 0 0 $nd1 $nda $ndb
-        lappend timeline 749.95 $next_track 0 0 0 0 0 $nd1 $nda $ndb
-        lappend timeline 750.05 $next_track $vdd 0 0 0 0 $nd1 $nda $ndb
-        foreach {relative vd ts clkc s1 sa sb d1x dax dbx} $timeline {
-            lappend points [list [expr {$base + $relative * $n}] $vd $ts $clkc $s1 $sa $sb $d1x $dax $dbx]
+        lappend timeline 250 $previous 0 0 $closed 0 0 0 $d1 $da $db
+        lappend timeline 260 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb
+        lappend timeline 749.95 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb
+        lappend timeline 750.05 $next_track $vdd 0 $closed 0 0 0 $nd1 $nda $ndb
+        lappend timeline 750.25 $next_track $vdd 0 $vdd 0 0 0 $nd1 $nda $ndb
+        foreach {relative vd ts clkc closedx s1 sa sb d1x dax dbx} $timeline {
+            lappend points [list [expr {$base + $relative * $n}] $vd $ts $clkc $closedx $s1 $sa $sb $d1x $dax $dbx]
         }
     }
     set channel [open $path w]
-    puts $channel " time v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.s1) v(xadc.s2a) v(xadc.s2b) v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an) v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)"
+    puts $channel " time v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b) v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an) v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)"
     foreach point $points {
-        lassign $point time vd ts clkc s1 sa sb d1 da db
+        lassign $point time vd ts clkc closed s1 sa sb d1 da db
         set line [format " %.12e %.12e %.12e" $time [expr {0.5 + $vd / 2}] [expr {0.5 - $vd / 2}]]
-        foreach value [list $ts $clkc $s1 $sa $sb] {
+        foreach value [list $ts $clkc [expr {$vdd - $closed}] $s1 $sa $sb] {
             append line [format " %.12e" $value]
         }
         foreach delta [list $d1 $da $db] {
@@ -318,6 +331,8 @@ proc variant {name text} {
 }
 set path [variant twice.dat [string map {v(xadc.xfir.c1n) v(xadc.tn)} $text]]
 expect_failure "column named twice" [list --file $path {*}$good] {} "columns for tn"
+set path [variant no_tsb.dat [string map {v(xadc.xfir.tsb) v(xadc.xfir.tsx)} $text]]
+expect_failure "no top-switch gate column" [list --file $path {*}$good] {} "columns for tsb"
 set lines [split [string trimright $text \n] \n]
 set path [variant backwards.dat [join [concat [lrange $lines 0 3] [list [lindex $lines 5] [lindex $lines 4]] [lrange $lines 6 end]] \n]]
 expect_failure "time goes back" [list --file $path {*}$good] {} "back in time"
@@ -338,10 +353,20 @@ set path [file join $scratch no_c1.dat]
 write_taps $path $bad
 expect_failure "C1 not summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
 set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 2 [dict replace [lindex $bad 2] clocks 1]
-set path [file join $scratch one_clock.dat]
+lset bad 1 [dict replace [lindex $bad 1] clocks 0]
+set path [file join $scratch no_clock_in_conversion.dat]
 write_taps $path $bad
-expect_failure "one comparator clock" [list --file $path {*}$good] {} "need at least 2"
+expect_failure "conversion without a comparator clock" [list --file $path {*}$good] {} "no comparator clock"
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 2 [dict replace [lindex $bad 2] closing none]
+set path [file join $scratch no_closing.dat]
+write_taps $path $bad
+expect_failure "top switch never closes" [list --file $path {*}$good] {} "no top-switch closing"
+set bad [conversions $residues {0.0 0.05 0.10}]
+lset bad 2 [dict replace [lindex $bad 2] closing early]
+set path [file join $scratch early_closing.dat]
+write_taps $path $bad
+expect_failure "top switch closes before the last decision" [list --file $path {*}$good] {} "before its last comparator clock"
 set path [file join $scratch zero.dat]
 write_taps $path [conversions {0.0 0.0 0.008 -0.011 0.009} {0.0 0.0 0.0}]
 expect_failure "both residues zero" [list --file $path {*}$good] {} "both zero"

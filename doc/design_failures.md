@@ -190,9 +190,9 @@ of wall time and 1,023 minutes of CPU on this machine; its dc decks took
 110 to 121 minutes each, beyond the 110-minute bench limit and, with the
 rest, beyond CI's 120 minutes.
 So the decisions that are not used for a bit (the first times the sum, the
-seventh the residue unit) are where points could still be saved, but not
-without a delay element of its own before the copy; a cycle of that deck
-(attempts before 9) takes about 5,200 accepted
+seventh the residue unit) were where points could still be saved, but not
+without a delay element of its own before the copy (attempt 13 below); a
+cycle of that deck (attempts before 9) takes about 5,200 accepted
 time points at tt, 460 to 600 of them in the 10 to 20 ns around each
 comparator firing.
 
@@ -211,6 +211,34 @@ CI and its load (these three decks ran beside the CI's eight; the CI's own
 function_tt, with eight decks on eight cores, read the same 81 s).
 So a CI of 120 minutes already depends on the machine, as the 6 s budget
 foresaw for a 2-core one.
+
+Attempts on the tree of commit c29d2db, each measured on the same 4.5 us
+tt deck by its Newton iterations times its PSP devices (device
+evaluations); that tree's deck took 85,404 iterations on 334 devices:
+12. Leaner bench and drivers: the bench's kit inverters on the clock and
+   reset (they fed only the logic's input bridge) and on the six output pins
+   (bridge outputs, which a load does not change), the drivers' inverter on
+   each plate (the logic's output cells drive the switch gates with
+   active-low commands) and the sarclk's buffer pair on en: 82,299
+   iterations on 290 devices, 16% fewer device evaluations, codes
+   unchanged. It let the plates move at the clock rise, see 'Plates moved
+   while the write switches opened'.
+13. Six comparator firings (attempt 9 again): the FIR cell's reset-off
+   level rsti now rises slowly (0.15/2 um PMOS into 29 fF), so the top
+   switch stays open about 11 ns after the decision of bit 1 while the last
+   plates settle, and the tap check reads each residue as the top switch's
+   p gate starts to fall instead of at a seventh clock: 75,739 iterations
+   (8.0% fewer), codes unchanged, 4,452 against 4,987 accepted points in a
+   steady cycle.
+14. The sarclk takes validb from the comparator's completion gate instead
+   of inverting valid, two sequential edges fewer in every firing: 72,589
+   against 76,324 iterations, 286 against 288 devices (5.6% fewer
+   evaluations), codes unchanged.
+Together, with the FIR's dead rstb inverter removed, these take 27% of the
+device evaluations out of the deck. Tolerances stay as they were; a
+variant with method=trap (not kept, the kit notes' safe setting is gear)
+gave 22% fewer iterations on the tree of commit c29d2db, and itl4=40 and a
+5 ns step limit gave 0% and 2.4%.
 
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
@@ -460,6 +488,21 @@ copy. Not yet mended: the locked row copy_error runs nominal devices, and
 the architecture asks for 3% on every seed, which the nominal 2.2% plus
 these parts exceeds on samples 1 and 3; listed in `signoff/pending`
 (copy_mismatch).
+
+## Plates moved while the write switches opened
+With the drivers' per-plate inverters gone (attempt 12 under 'Cost of a
+conversion cycle'), the logic's plate commands reached the switch gates one
+gate earlier than before. The logic cleared them at the clock rise, where
+the drivers' rail enables go off and the write switches open, so the plates
+that held VREF started towards VSS before the enables were off, and the
+kick through the closed top switch moved the held delta on C1 by 0.4 to
+1.0 mV (taps deck at tt, 20 ns before against 20 ns after each clock rise),
+about 1% of each delta, where the inverters had left 0.02 to 0.19 mV. The
+tap check at tt rose from 2.56 to 3.80%. Fix: the logic clears the plate
+commands only at reset and loads the first trial at the first comparator
+rise, so they hold through the clock-high half, where the drivers are off
+and the sampler owns the plates, and no plate moves at the clock rise.
+The tap check at tt then read 2.39% with seven firings.
 
 ## Comparator offset near 4 mV, not 2.6 mV
 The rows comp_offset_sigma and comp_offset read 2.64 mV sigma and 6.20 mV
