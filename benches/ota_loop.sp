@@ -169,6 +169,10 @@ LWc2a_conv_n xf_conv.c2an outn_conv 1e12
 LWc2b_conv_n xf_conv.c2bn outn_conv 1e12
 LTP_conv tp_conv xp_conv 1e9
 LTN_conv tn_conv xn_conv 1e9
+* the FIR's reset gate holds itself closed while the write switches are on,
+* a latch with two DC solutions; this tie gives the operating point the
+* closed one that the switching leaves (at DC only, as above)
+LRX_conv xf_conv.rstx vdda 1e12
 
 * copy state starts from the levels that the reset leaves
 ENG_copy_p mng_copy_p outp_copy xo_copy.vbn vcm_copy 1
@@ -189,6 +193,9 @@ LCM_copy xo_copy.cmfb xo_copy.pb 1e12
 * switching leaves it in, along that gate's chain and outputs
 .nodeset v(outp_copy)=0.45 v(outn_copy)=0.45 v(xf_conv.rstx)={vdd} v(xf_conv.rstxb)=0
 + v(xf_conv.rstn)=0 v(xf_conv.rstg)={vdd} v(xf_conv.wnone)=0 v(outp_conv)=0.45 v(outn_conv)=0.45
+* and the FIR's slow reset-off level (its weak pull-up leaves the Newton
+* solve without a firm start there) at the level its reset gate sets
+.nodeset v(xf_copy.rsti)={vdd} v(xf_track.rsti)=0 v(xf_conv.rsti)=0
 * and each constant-gm bias near its running state (ibn 0.18 to 0.30 V, pg
 * 0.68 to 1.04 V, vcm 0.49 to 0.52 V over the corners): without them a
 * change as small as the gate holds below left the operating point unsolved

@@ -337,36 +337,21 @@ set lines [split [string trimright $text \n] \n]
 set path [variant backwards.dat [join [concat [lrange $lines 0 3] [list [lindex $lines 5] [lindex $lines 4]] [lrange $lines 6 end]] \n]]
 expect_failure "time goes back" [list --file $path {*}$good] {} "back in time"
 
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 3 [dict replace [lindex $bad 3] half none]
-set path [file join $scratch no_c2.dat]
-write_taps $path $bad
-expect_failure "no C2 half summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 3 [dict replace [lindex $bad 3] half ab]
-set path [file join $scratch both_c2.dat]
-write_taps $path $bad
-expect_failure "both C2 halves summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 4 [dict replace [lindex $bad 4] s1 0]
-set path [file join $scratch no_c1.dat]
-write_taps $path $bad
-expect_failure "C1 not summed" [list --file $path {*}$good] {} "expected C1 and one C2 half"
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 1 [dict replace [lindex $bad 1] clocks 0]
-set path [file join $scratch no_clock_in_conversion.dat]
-write_taps $path $bad
-expect_failure "conversion without a comparator clock" [list --file $path {*}$good] {} "no comparator clock"
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 2 [dict replace [lindex $bad 2] closing none]
-set path [file join $scratch no_closing.dat]
-write_taps $path $bad
-expect_failure "top switch never closes" [list --file $path {*}$good] {} "no top-switch closing"
-set bad [conversions $residues {0.0 0.05 0.10}]
-lset bad 2 [dict replace [lindex $bad 2] closing early]
-set path [file join $scratch early_closing.dat]
-write_taps $path $bad
-expect_failure "top switch closes before the last decision" [list --file $path {*}$good] {} "before its last comparator clock"
+# Change one conversion of the known sequence and expect a failure
+proc expect_bad_conversion {name index key value file pattern} {
+    global residues good scratch
+    set bad [conversions $residues {0.0 0.05 0.10}]
+    lset bad $index [dict replace [lindex $bad $index] $key $value]
+    set path [file join $scratch $file]
+    write_taps $path $bad
+    expect_failure $name [list --file $path {*}$good] {} $pattern
+}
+expect_bad_conversion "no C2 half summed" 3 half none no_c2.dat "expected C1 and one C2 half"
+expect_bad_conversion "both C2 halves summed" 3 half ab both_c2.dat "expected C1 and one C2 half"
+expect_bad_conversion "C1 not summed" 4 s1 0 no_c1.dat "expected C1 and one C2 half"
+expect_bad_conversion "conversion without a comparator clock" 1 clocks 0 no_clock_in_conversion.dat "no comparator clock"
+expect_bad_conversion "top switch never closes" 2 closing none no_closing.dat "no top-switch closing"
+expect_bad_conversion "top switch closes before the last decision" 2 closing early early_closing.dat "before its last comparator clock"
 set path [file join $scratch zero.dat]
 write_taps $path [conversions {0.0 0.0 0.008 -0.011 0.009} {0.0 0.0 0.0}]
 expect_failure "both residues zero" [list --file $path {*}$good] {} "both zero"
