@@ -31,68 +31,70 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 31fefa3 (2026-12-23) with one setting changed: the dc bench's limit
-raised from 110 to 200 minutes in that clone's `signoff/ovelta.toml`, so
-that the dc decks could finish on this machine. It is therefore not the
-CI's own run. Commit 1078818 after it changes only the perimeter of the
-two rail enables in `ovelta_drv` (17.08 to 16.88 um), texts and the rows'
-reasons. Figures are read from that run's folders where the report gives a
-row only as its worst value. The sign-off ended SIGNOFF OPEN (every row
-that failed is in `signoff/pending`, as the model, logic and flow rows are
-not built yet) after 8,781 s; the whole run took 147 minutes of wall time
-and 1,023 minutes of CPU (user 1,020 min, sys 2.4 min), beyond CI's 120
-minutes. The six dc decks took 6,574 to 7,242 s each, so with the
-committed limit of 110 minutes (6,600 s) five of them would have been stopped. All
-figures are on the schematic: every analog block is transistors with
-junction areas and estimated wire loads, the logic is the RTL through
-d_cosim, and no layout is extracted yet, so rows that the specification
-states on the extracted core are schematic figures.
+commit e4f89ab (2026-12-23), unchanged. The sign-off ended SIGNOFF OPEN
+(every row that failed is in `signoff/pending`, as the model, logic and flow
+rows are not built yet) after 6,590 s, faults PASS; the whole run took
+110 minutes of wall time (07:57 to 09:47) and 781 minutes of CPU (user
+779.5 min, sys 2.0 min), within CI's 120 minutes on this machine. Two
+ota_loop runs of an earlier tree, left over from a bench check, shared the
+machine for the first 10 minutes of it. The six dc decks took 5,084 to
+5,552 s each, against 6,574 to 7,242 s in the run of commit 31fefa3 with
+the dc limit raised. All figures are on the schematic: every analog block
+is transistors with junction areas and estimated wire loads, the logic is
+the RTL through d_cosim, and no layout is extracted yet, so rows that the
+specification states on the extracted core are schematic figures.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.547% | | | met (schematic) |
-| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.229% | 0.031% | 0.750% | met (schematic) |
-| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.094%, 0.031% | 0.063%, 0% | 0.156%, 0.094% | met (schematic) |
-| power, analog supply plus reference | <= 12 uW | 9.09 uW | | | met (schematic) |
-| power stretch | <= 7 uW | 9.09 uW | | | missed, stretch |
-| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 215.4 ns | | met (schematic) |
-| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.16% | 2.16% | 2.47% | met (schematic, nominal devices) |
+| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.156% | | | met (schematic) |
+| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.229% | 0.031% | 0.031% | met (schematic) |
+| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.031%, 0.094% | 0%, 0.063% | 0.094%, 0.094% | met (schematic) |
+| power, analog supply plus reference (conversions 4 to 13) | <= 12 uW | 9.03 uW | | | met (schematic) |
+| power stretch | <= 7 uW | 9.03 uW | | | missed, stretch |
+| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 215.0 ns | | met (schematic) |
+| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.13% | 2.21% | 2.45% | met (schematic, nominal devices) |
 | ota_pm, copy configuration | >= 60 deg | 90.4 | 93.2 | 90.2 | met (schematic) |
 | ota_cm_pm, CMFB loop in copy | >= 45 deg | 121.9 | 119.0 | 124.9 | met (schematic) |
 | ota_reset_pm, worse of whole loop and virtual-ground break | >= 45 deg | 61.6 | 77.8 | 58.3 | met (schematic) |
 | bias_startup, to 98% of the running current | <= 20 us | 9.61 us | 10.97 us | 9.57 us | met (schematic) |
-| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.052 ns | 0.089 ns | 0.033 ns | met (schematic) |
-| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 2.56% | 1.80% | 3.26% | met (schematic) |
+| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.068 ns | 0.122 ns | 0.040 ns | met (schematic) |
+| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 2.44% | 0.74% | 2.53% | met (schematic) |
 | comp_offset_sigma, 12 mismatch samples (project row) | <= 4 mV | 2.54 mV | | | met (schematic) |
 | comp_offset, every sample (project row) | <= 12 mV | 4.91 mV | | | met (schematic) |
-| dvalid_setup, dout to dvalid (project row) | >= 245 ns | 250.1 ns | | | met (schematic) |
+| dvalid_setup, dout to dvalid (project row) | >= 245 ns | 250.0 ns | | | met (schematic) |
 | sndr, model_agreement, logic and flow rows | | | | | not built yet |
 
 C_F is drawn 4.8% small, so that the OTA's finite gain and settling bring
 the copy gains of the three corners within the 3%, and C1 and C2 are
 scaled to keep the taps at c1 and c2 (11.85 and 5.75 units); the copy
 bench's static part is the settled gain's distance from 8 and so holds
-that trim (3.05%, 3.19% and 2.04% at tt, slow and fast), its settling part
-is 1.04%, 4.60% and 0.50%. The loaded open-loop gain of the OTA (ota_loop,
+that trim (3.05%, 3.18% and 2.03% at tt, slow and fast), its settling part
+is 1.06%, 4.66% and 0.49%. The loaded open-loop gain of the OTA (ota_loop,
 same run) is 56.9, 58.0 and 55.0 dB, its current 4.41 uA at tt. In the taps
-runs of the same run the copy part of the tap error is 2.94%, 3.93% and
-3.69% and the sum part 1.83%, 2.16% and 1.83%; the tap check at fast read
-2.83% in the CI of commit 5480883, 2.88% with the drivers' shared rails
-alone (taps at fast, run outside CI) and 3.26% here, with the comparator's
-changes as well; what in those changes moves it was not measured. ota_reset_pm takes the whole reset loop, read at the OTA
+runs of the same run the copy part of the tap error is 2.27%, 3.25% and
+2.87% and the sum part 0.43%, 2.51% and 0.39% (2.94, 3.93 and 3.69% and
+1.83, 2.16 and 1.83% in the run of commit 31fefa3): the logic now holds the
+plate commands through the clock-high half, and a plate kick into the held
+deltas that the drivers' inverters had kept small is gone
+(`doc/design_failures.md`, 'Plates moved while the write switches
+opened'). The conversion ends at the sixth comparator firing, and the FIR
+cell holds the top switch open about 11 ns after it while the last plates
+settle; the tap check reads each residue as the top switch's p gate starts
+to fall. ota_reset_pm takes the whole reset loop, read at the OTA
 outputs, as well as the break at the virtual ground (row 28 of
-`doc/design_review.rst`). The comparator's pair and latch now have twice
-the area: over 40 mismatch samples at tt the first sizes had read 3.70 to
-4.29 mV sigma although the rows' 12 samples read 2.64 mV, and the present
-sizes read 3.16 mV sigma and 9.71 mV worst over 40 samples (`signoff sim
-signoff/ovelta.toml comp --corner tt --samples 40`; row 12 of
-`doc/design_review.rst`). On mismatch samples the copy bench read 5.63,
-3.28 and 3.67% at tt against 8 r on the tree of commit 5480883; about half
-of that is the CDAC's residue offset at the code the bench converts, and
-the rest, up to 1.78%, is an offset that the OTA's reset leaves
-(`signoff/pending`, copy_mismatch; not run again on this tree). The
-planted fault (the C2 halves' sum gates swapped) is caught: the tap check
-reads 68.0 to 73.6% with it (faults, same run).
+`doc/design_review.rst`). The comparator's pair and latch have twice the
+first cut's area: over 40 mismatch samples at tt the first sizes had read
+3.70 to 4.29 mV sigma although the rows' 12 samples read 2.64 mV, and the
+present sizes read 3.16 mV sigma and 9.71 mV worst over 40 samples
+(`signoff sim signoff/ovelta.toml comp --corner tt --samples 40`, on the
+tree of commit 1078818, whose comparator cell differs from this one only by
+its validb port; row 12 of `doc/design_review.rst`). On mismatch samples
+the copy bench read 5.63, 3.28 and 3.67% at tt against 8 r on the tree of
+commit 5480883; about half of that is the CDAC's residue offset at the code
+the bench converts, and the rest, up to 1.78%, is an offset that the OTA's
+reset leaves (`signoff/pending`, copy_mismatch; not run again on this
+tree). The planted fault (the C2 halves' sum gates swapped) is caught: the
+tap check reads 66.5 to 70.5% with it (faults, same run).
 After power-up the OTA's floating input gates take about five copies to
 settle, so the first sums err by more (row 30 of `doc/design_review.rst`);
 the taps deck converts four cycles, resets the logic and checks the sums
@@ -100,26 +102,26 @@ after that reset. The crossings of the ranges are recorded in
 `doc/crossings.md`.
 
 Power at tt by block, each from a named run of the same run: the OTA draws
-4.41 uA (5.30 uW, ota_loop), the comparator and its clock 1.21 uW (comp,
-sample 1), the reference 1.22 uW (power); the remaining 1.35 uW of the
-7.86 uW from the analog supply (power) is the bias, the drivers, the
+4.41 uA (5.30 uW, ota_loop), the comparator and its clock 1.04 uW (comp,
+sample 1), the reference 1.32 uW (power); the remaining 1.38 uW of the
+7.72 uW from the analog supply (power) is the bias, the drivers, the
 sampler's and FIR's buffers and switch charge.
 
-The whole-converter decks run with chgtol 1e-15 and reltol 1e-4, the
-setting under which no run has stopped on a solver failure in the CI runs
-so far or in this one (the dc decks of the CI of commit 5480883 were
-stopped by their time limit). The staircase run costs 63.8 s of CPU a conversion
-cycle at tt (cpu_s_per_cycle, printed by the run), against a budget of 6 s;
-the CI of commit 5480883 read 81.1 s and that of commit 37697b8 38.4 s on
-other machines or loads. The drivers' shared rails and the comparator's
-unbuffered clock, with the larger comparator, take 12% of the device
-evaluations out of a short deck
-(`doc/design_failures.md`, "Cost of a conversion cycle", attempts 9 to
-11). The CI of commit 37697b8 took 78 minutes of wall time and 553 minutes
-of CPU; this run took 147 minutes and 1,023 minutes of CPU. A 2-core
-machine would need about half that CPU in wall time, some 510 minutes,
-more than four times the limit. The cost stands in `signoff/pending` with
-its attempts in `doc/design_failures.md`.
+The whole-converter decks run with method gear, chgtol 1e-15 and reltol
+1e-4, the setting under which no run has stopped on a solver failure in the
+CI runs so far or in this one. The staircase run costs 56.6 s of CPU a
+conversion cycle at tt (cpu_s_per_cycle, printed by the run), against a
+budget of 6 s; the run of commit 31fefa3 read 63.8 s, the CI of commit
+5480883 81.1 s and that of commit 37697b8 38.4 s on other machines or
+loads. Leaner bench drives and drivers, six comparator firings instead of
+seven and the sarclk taking validb take 27% of the device evaluations out
+of a short deck (`doc/design_failures.md`, "Cost of a conversion cycle",
+attempts 12 to 14); in CPU seconds, which move with the machine's speed
+and load, the cycle came out 11% cheaper than in the run of commit 31fefa3. The CI of commit 37697b8 took 78 minutes of wall time and 553 minutes
+of CPU; this run took 110 minutes and 781 minutes of CPU. A 2-core machine
+would need about half that CPU in wall time, some 390 minutes, more than
+three times the limit. The cost stands in `signoff/pending` with its
+attempts in `doc/design_failures.md`.
 
 ## Running it
 

@@ -239,6 +239,13 @@ device evaluations out of the deck. Tolerances stay as they were; a
 variant with method=trap (not kept, the kit notes' safe setting is gear)
 gave 22% fewer iterations on the tree of commit c29d2db, and itl4=40 and a
 5 ns step limit gave 0% and 2.4%.
+A run of `.ci/run` on a clean clone of commit e4f89ab (attempts 12 to 14,
+CI's own limits) read 56.6 s a cycle at tt and took 110 minutes of wall
+time and 781 minutes of CPU on this machine, its dc decks 5,084 to 5,552 s
+each: within CI's 120 minutes, still nine times the 6 s budget. The first
+comparator firing, which only times the sum, is the one left that a delay
+element could replace; it takes about 750 of some 4,450 points a cycle, but
+a delay there needs its own handshake with the logic.
 
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
@@ -425,6 +432,20 @@ instance's outputs to the track instance's outputs made the solve fail
 (two drivers); a wrong VCVS sign gave a railed second solution (outputs at
 0.04 V). 1e9 H ties loaded the loop at 100 Hz (a_db read 38.8 dB); 1e12 H
 and a_db read at 1 kHz give 59.5 dB at slow.
+
+## ota_loop operating point after the FIR's slow reset-off level
+With the FIR's reset-off level rsti driven by a weak 0.15/2 um pull-up
+(attempt 13 under 'Cost of a conversion cycle'), the ota_loop bench found
+no operating point at tt (NaN from the first gmin step, in the copy
+instance) and at fast settled the conversion instance's reset latch open
+(rstx at 0 V, the top switch on, the virtual grounds at 0.79 V), so its
+loop gain never crossed 0 dB and the reset rows had no figure. The run of
+`.ci/run` on commit bc99794 showed it and was stopped. Fix, in the bench: a
+nodeset puts rsti at the level its reset gate sets in each instance, and a
+1e12 H tie to vdda gives the conversion instance's latch the closed state
+that the switching leaves (DC only, as the other ties). The three corners
+then read the figures of the tree before the change (90.4, 93.2 and 90.2
+deg; 121.9, 119.0 and 124.9; 61.6, 77.8 and 58.3).
 
 ## Gain at ff 85 C 1.08 V
 The loaded gain at ff 85 C 1.08 V is 53.6 dB (ota_loop): the
