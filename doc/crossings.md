@@ -14,7 +14,7 @@ clock unbuffered and its pair and latch twice the area). The ota_loop
 figures come from such runs on the tree of 2026-12-22 with C_F drawn 4.8%
 small, C1 and C2 scaled to match and the whole reset loop in ota_loop, and
 the startup figures from the earlier `make crossings` run of that day; the
-changes since touch neither the OTA, the FIR nor the bias.
+changes since touch neither the OTA, the FIR nor the bias. Commits 080b240 to e4f89ab changed the drivers, the sarclk, the comparator's port and the FIR (six firings, slow reset-off level), so these figures are of the earlier tree; a `make crossings` on commit 667ec0d was started, and its ota_loop run at ss_bcs found no operating point (gmin and source stepping failed) and was stopped after 16 minutes, before the figures of that run were read. The crossings stay to be run again on the present tree.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
