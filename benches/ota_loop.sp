@@ -186,26 +186,15 @@ EPG_copy_n mpg_copy_n outn_copy xo_copy.vbp vcm_copy 1
 LPG_copy_n mpg_copy_n xo_copy.pgn 1e12
 LVG_copy_n xn_copy outn_copy 1e12
 LCM_copy xo_copy.cmfb xo_copy.pb 1e12
-* start the Newton solve near the output window (the copy instance has a
-* second, railed solution)
-* the FIR's reset gate holds itself closed while the write switches are on
-* (conv state), so the operating point is told which of its two states the
-* switching leaves it in, along that gate's chain and outputs
-.nodeset v(outp_copy)=0.45 v(outn_copy)=0.45 v(xf_conv.rstx)={vdd} v(xf_conv.rstxb)=0
-+ v(xf_conv.rstn)=0 v(xf_conv.rstg)={vdd} v(xf_conv.wnone)=0 v(outp_conv)=0.45 v(outn_conv)=0.45
-* and the FIR's slow reset-off level (its weak pull-up leaves the Newton
-* solve without a firm start there) at the level its reset gate sets
-.nodeset v(xf_copy.rsti)={vdd} v(xf_track.rsti)=0 v(xf_conv.rsti)=0
-* and each constant-gm bias near its running state (ibn 0.18 to 0.30 V, pg
-* 0.68 to 1.04 V, vcm 0.49 to 0.52 V over the corners): without them a
-* change as small as the gate holds below left the operating point unsolved
-* (NaN from the first gmin step, trouble at ibn_copy)
-.nodeset v(ibn_copy)=0.24 v(xb_copy.pg)=0.85 v(vcm_copy)=0.49
-+ v(ibn_track)=0.24 v(xb_track.pg)=0.85 v(vcm_track)=0.49
-+ v(ibn_conv)=0.24 v(xb_conv.pg)=0.85 v(vcm_conv)=0.49
+* No nodesets: with the DC ties above every charge-storing node and the
+* reset latch have their level, and the Newton solve finds the one operating
+* point from the default start at every corner of the limits and of the
+* crossings. Nodesets (outputs at 0.45 V, the latch chain, rsti, and each
+* bias at ibn 0.24, pg 0.85, vcm 0.49 V) made it fail at ss with bcs
+* passives (NaN from the first gmin step, trouble at ibn_copy), where the
+* bias runs at ibn 0.305, pg 0.668, vcm 0.542 V (doc/design_failures.md).
 
-* gate holds of the whole reset loop runs (no DC through them; see the bias
-* nodesets above)
+* gate holds of the whole reset loop runs (no DC through them)
 CGN_track_p xo_track.ngp 0 {ghold}
 CGP_track_p xo_track.pgp 0 {ghold}
 CGN_track_n xo_track.ngn 0 {ghold}
