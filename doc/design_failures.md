@@ -447,6 +447,25 @@ that the switching leaves (DC only, as the other ties). The three corners
 then read the figures of the tree before the change (90.4, 93.2 and 90.2
 deg; 121.9, 119.0 and 124.9; 61.6, 77.8 and 58.3).
 
+## ota_loop operating point at ss with bcs passives
+In `make crossings` on commit 667ec0d, ota_loop at ss_bcs found no
+operating point: NaN from the first step of dynamic gmin stepping, then
+true gmin, source stepping and the transient operating point failed, trouble
+at ibn_copy, and every ac run after it failed the same way. The bias there
+runs at ibn 0.305 V, pg 0.668 V and vcm 0.542 V, outside the nodesets'
+0.24, 0.85 and 0.49 V; with the deck's op alone (run folder copied,
+ngspice on it) removing any one of the three nodeset groups (the outputs
+and the conversion latch's chain, rsti, the biases) solved it, and removing
+all of them solved the same operating point at tt, slow, fast and the four
+crossings (ibn_copy, outp_copy, rstx and rsti equal to four digits with and
+without the nodesets wherever both solved).
+Fix: no nodesets in ota_loop; the DC ties (1e12 H) give each charge-storing
+node and the conversion instance's reset latch its level. ota_loop then
+reads 90.4, 93.2 and 90.2 deg, 121.9, 119.0 and 124.9 deg and 61.6, 77.8
+and 58.3 deg at tt, slow and fast, the figures of the CI run of e4f89ab,
+and `make crossings` on commit 3e74663 completed all 20 runs
+(doc/crossings.md).
+
 ## Gain at ff 85 C 1.08 V
 The loaded gain at ff 85 C 1.08 V is 53.6 dB (ota_loop): the
 NMOS input has gm/gds = 15 and its cascode 33 at 85 C, so the NMOS side sets
