@@ -275,9 +275,10 @@ says so and the item stands in ``signoff/pending``.
        vcm - vbn or vcm - vbp, so the top node settles where the side's
        currents balance, offset included, and the copy returns to it.
      - Bench ``copy`` (row copy_error) on nominal devices only; on mismatch
-       samples only the three-sample run at tt in ``doc/design_failures.md``
-       (5.63, 3.28 and 3.67% against 8 r; the reset leaves 0.6 to 2.1 mV on
-       the held delta), not in CI; ``signoff/pending`` (copy_mismatch).
+       samples only the three-sample runs at tt in ``doc/design_failures.md``
+       (2.22, 3.39 and 3.60% against 8 r on commit 3e74663; the OTA side
+       leaves up to 2.0 mV on the held delta, four attempts), not in CI;
+       ``signoff/pending`` (copy_mismatch).
    * - 27
      - The 6 s budget had no path through tolerances.
      - serious

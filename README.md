@@ -88,12 +88,14 @@ first cut's area: over 40 mismatch samples at tt the first sizes had read
 present sizes read 3.16 mV sigma and 9.71 mV worst over 40 samples
 (`signoff sim signoff/ovelta.toml comp --corner tt --samples 40`, on the
 tree of commit 1078818, whose comparator cell differs from this one only by
-its validb port; row 12 of `doc/design_review.rst`). On mismatch samples
-the copy bench read 5.63, 3.28 and 3.67% at tt against 8 r on the tree of
-commit 5480883; about half of that is the CDAC's residue offset at the code
-the bench converts, and the rest, up to 1.78%, is an offset that the OTA's
-reset leaves (`signoff/pending`, copy_mismatch; not run again on this
-tree). The planted fault (the C2 halves' sum gates swapped) is caught: the
+its validb port; row 12 of `doc/design_review.rst`). On mismatch samples 1
+to 3 the copy bench reads 2.22, 3.39 and 3.60% at tt against 8 r (`signoff
+sim signoff/ovelta.toml copy --corner tt --samples 3` on commit 3e74663,
+outside CI): the copy gain is that of the nominal run on every sample, and
+an offset of the held delta adds up to 1.6%, up to 2.0 mV from the OTA
+side and up to 0.78 mV from the CDAC's residue at the code the bench
+converts; four resizing attempts did not find the OTA side's source
+(`signoff/pending`, copy_mismatch; `doc/design_failures.md`). The planted fault (the C2 halves' sum gates swapped) is caught: the
 tap check reads 66.5 to 70.5% with it (faults, same run).
 After power-up the OTA's floating input gates take about five copies to
 settle, so the first sums err by more (row 30 of `doc/design_review.rst`);

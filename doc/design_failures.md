@@ -529,6 +529,41 @@ the architecture asks for 3% on every seed, which the nominal 2.2% plus
 these parts exceeds on samples 1 and 3; listed in `signoff/pending`
 (copy_mismatch).
 
+On the tree of commit 3e74663 (`signoff sim signoff/ovelta.toml copy
+--corner tt --samples 3`) the same bench reads 2.22, 3.39 and 3.60% on
+samples 1 to 3 and 2.13% nominal (the draws moved with the cells' device
+count since the run above). Split by copies of the run folders' decks
+that also read the top nodes (residue: the top nodes 299 ns into the
+conversion less their level 1 ns before the sampling edge): the copy gain
+G is 1.018 to 1.019 of 8 r on every sample, as nominal; the offset of the
+held deltas, (h+ + h-)/2, is 0.15, -0.37, +1.69 and -2.03 mV nominal and
+on samples 1 to 3. On sample 2 the residue itself is offset by -0.09 mV
+(0.78 mV at the output, the CDAC at code 16) and the OTA side adds
+0.92 mV; on sample 3 the residue offset is 0.002 mV and the whole -2.0 mV
+comes from the OTA side, 1.6% of a quarter-LSB delta, which with the
+1.9% gain excess of the C_F trim puts the worst copy at 3.6%. Each attempt
+below changed one set of sizes (the device count kept, so each draw falls
+on the same device as before) and ran the three samples:
+1. The FIR's reset switches (vg to out) at half width, 0.5/1 um: 2.22,
+   3.39 and 3.62%, offsets unchanged. Their injection is not the cause.
+2. The OTA's gate-side flying switches (XFB, XFE, XFEP) at 0.15 um, half
+   the charge: 3.19, 4.29 and 3.30%, offsets -1.56, +2.80 and -1.62 mV.
+   They take part, but smaller devices draw larger threshold mismatch,
+   and the sum did not fall.
+3. The flying level-shift capacitors at twice the area: 2.23, 3.48 and
+   3.46%, offsets -0.38, +1.81 and -1.85 mV; not the cause.
+4. The coupling capacitors at twice the area (the gates' node capacitance
+   doubles, so injection there halves): offsets -0.32, +1.63 and
+   -1.46 mV, a quarter at most; the larger input load raised the copy
+   gain to 1.023 to 1.027, so the nominal copy read 3.02% and the samples
+   2.99, 4.30 and 3.99% without a new C_F trim.
+None was kept. The offset the reset leaves is not located: it is not the
+FIR's reset switch, the flying capacitors' size or the gate node's
+capacitance, and the gate-side switches move it at random. The best
+figure is attempt 3's 3.48% on its worst sample, 0.12% below the present
+sizes' 3.60% with offsets within 0.2 mV of theirs, for four capacitors of
+twice the area; the present sizes stay.
+
 ## Plates moved while the write switches opened
 With the drivers' per-plate inverters gone (attempt 12 under 'Cost of a
 conversion cycle'), the logic's plate commands reached the switch gates one
