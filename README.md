@@ -31,15 +31,16 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit e4f89ab (2026-12-23), unchanged. The sign-off ended SIGNOFF OPEN
+commit 026374c (2026-12-23), unchanged. The sign-off ended SIGNOFF OPEN
 (every row that failed is in `signoff/pending`, as the model, logic and flow
-rows are not built yet) after 6,590 s, faults PASS; the whole run took
-110 minutes of wall time (07:57 to 09:47) and 781 minutes of CPU (user
-779.5 min, sys 2.0 min), within CI's 120 minutes on this machine. Two
-ota_loop runs of an earlier tree, left over from a bench check, shared the
-machine for the first 10 minutes of it. The six dc decks took 5,084 to
-5,552 s each, against 6,574 to 7,242 s in the run of commit 31fefa3 with
-the dc limit raised. All figures are on the schematic: every analog block
+rows are not built yet) after 3,387 s, faults PASS; the whole run took
+57 minutes of wall time (19:28 to 20:25) and 405 minutes of CPU (user
+403.8 min, sys 1.0 min), within CI's 120 minutes on this machine. Magic and
+KLayout runs of single seconds, on one thread each, shared the machine for
+part of it. The six dc decks took 2,675 to 2,806 s each; the same decks
+took 5,084 to 5,552 s in the run of commit e4f89ab, whose row figures are
+the same as these, so the machine ran this one about twice as fast.
+All figures are on the schematic: every analog block
 is transistors with junction areas and estimated wire loads, the logic is
 the RTL through d_cosim, and no layout is extracted yet, so rows that the
 specification states on the extracted core are schematic figures.
@@ -111,19 +112,20 @@ sampler's and FIR's buffers and switch charge.
 
 The whole-converter decks run with method gear, chgtol 1e-15 and reltol
 1e-4, the setting under which no run has stopped on a solver failure in the
-CI runs so far or in this one. The staircase run costs 56.6 s of CPU a
+CI runs so far or in this one. The staircase run costs 27.5 s of CPU a
 conversion cycle at tt (cpu_s_per_cycle, printed by the run), against a
-budget of 6 s; the run of commit 31fefa3 read 63.8 s, the CI of commit
-5480883 81.1 s and that of commit 37697b8 38.4 s on other machines or
-loads. Leaner bench drives and drivers, six comparator firings instead of
-seven and the sarclk taking validb take 27% of the device evaluations out
-of a short deck (`doc/design_failures.md`, "Cost of a conversion cycle",
-attempts 12 to 14); in CPU seconds, which move with the machine's speed
-and load, the cycle came out 11% cheaper than in the run of commit 31fefa3. The CI of commit 37697b8 took 78 minutes of wall time and 553 minutes
-of CPU; this run took 110 minutes and 781 minutes of CPU. A 2-core machine
-would need about half that CPU in wall time, some 390 minutes, more than
-three times the limit. The cost stands in `signoff/pending` with its
-attempts in `doc/design_failures.md`.
+budget of 6 s; the run of commit e4f89ab, with the same converter and the
+same codes, read 56.6 s, that of commit 31fefa3 63.8 s, the CI of commit
+5480883 81.1 s and that of commit 37697b8 38.4 s, on other machines or
+loads: CPU seconds move with the machine's speed and load by a factor of
+two here. Leaner bench drives and drivers, six comparator firings instead
+of seven and the sarclk taking validb take 27% of the device evaluations
+out of a short deck (`doc/design_failures.md`, "Cost of a conversion
+cycle", attempts 12 to 14). This run took 57 minutes and 405 minutes of
+CPU; that of commit e4f89ab 110 minutes and 781 minutes of CPU. A 2-core
+machine would need about half the CPU in wall time, some 200 to 390
+minutes, more than the limit. The cost stands in `signoff/pending` with
+its attempts in `doc/design_failures.md`.
 
 ## Running it
 
