@@ -3,9 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ovelta.toml
 
-.PHONY: all rtl test test-ctrl test-codes test-cputime test-taps signoff sim-tt cdac-draws crossings ota-study clean
+.PHONY: all rtl layout layout-png test test-ctrl test-codes test-cputime test-taps test-fir-ratios signoff sim-tt cdac-draws crossings ota-study clean
 
-all: rtl
+all: rtl layout
 
 # Verilator library that d_cosim loads (vlnggen wants a .v name)
 rtl: build/rtl/ovelta_ctrl.so
@@ -16,8 +16,26 @@ build/rtl/ovelta_ctrl.so: rtl/ovelta_ctrl.sv
 	cd build/rtl && rm -rf ovelta_ctrl_obj_dir && ngspice vlnggen -- -sv ovelta_ctrl.v > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	test -f $@
 
+# layouts of the OTA and the FIR bank, from their Magic scripts
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/ovelta_ota.gds build/layout/ovelta_fir.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< > build/$*.magic.log 2>&1 < /dev/null || (cat build/$*.magic.log; false)
+	grep -E '^$*: ' build/$*.magic.log
+	test -f $@
+
+# pictures of the layouts for the README (committed, made here)
+layout-png: $(LAYOUTS)
+	for cell in ovelta_ota ovelta_fir; do \
+		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
+	done
+
 # own tests: control sequence and the measurements of codes, CPU and taps
-test: test-ctrl test-codes test-cputime test-taps
+test: test-ctrl test-codes test-cputime test-taps test-fir-ratios
 
 test-ctrl:
 	mkdir -p build/tests
@@ -32,6 +50,9 @@ test-cputime:
 
 test-taps:
 	tclsh tests/taps/test_taps.tcl
+
+test-fir-ratios:
+	tclsh tests/fir_ratios/test_fir_ratios.tcl
 
 # whole sign-off, every corner
 signoff: rtl

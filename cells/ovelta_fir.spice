@@ -173,12 +173,6 @@ XSAp c2ap s2ag tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 XSApP c2ap s2agb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XSBp c2bp s2bg tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSBpP c2bp s2bgb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* wiring
-XWvgp vgp vss cparasitic c=5f
-XWoutp outp vss cparasitic c=6f
-XWc1p c1p vss cparasitic c=4f
-XWc2ap c2ap vss cparasitic c=3f
-XWc2bp c2bp vss cparasitic c=3f
 
 * N side
 XTSn tn tsg vgn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ TG: mid-rail at slow needs both halves, about 10 kOhm
@@ -236,10 +230,4 @@ XSAn c2an s2ag tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 XSAnP c2an s2agb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XSBn c2bn s2bg tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSBnP c2bn s2bgb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* wiring
-XWvgn vgn vss cparasitic c=5f
-XWoutn outn vss cparasitic c=6f
-XWc1n c1n vss cparasitic c=4f
-XWc2an c2an vss cparasitic c=3f
-XWc2bn c2bn vss cparasitic c=3f
 .ends ovelta_fir

@@ -98,15 +98,4 @@ XCCN outn cmfb cap_cmim w=3.2u l=3.2u
 XTCN cmfb rsth pb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTCP cmfb rstb pb vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire loads
-XCW1 vgp vss cparasitic c=3f
-XCW2 vgn vss cparasitic c=3f
-XCW3 outp vss cparasitic c=5f
-XCW4 outn vss cparasitic c=5f
-XCW5 cmfb vss cparasitic c=2f
-XCW6 sp vss cparasitic c=3f
-XCW7 ngp vss cparasitic c=2f
-XCW8 ngn vss cparasitic c=2f
-XCW9 pgp vss cparasitic c=2f
-XCW10 pgn vss cparasitic c=2f
 .ends ovelta_ota

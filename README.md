@@ -41,7 +41,9 @@ part of it. The six dc decks took 2,675 to 2,806 s each; the same decks
 took 5,084 to 5,552 s in the run of commit e4f89ab, whose row figures are
 the same as these, so the machine ran this one about twice as fast.
 All figures are on the schematic: every analog block
-is transistors with junction areas and estimated wire loads, the logic is
+is transistors with junction areas and estimated wire loads (save the OTA
+and the FIR bank, whose estimates left their schematics, the reference of
+their layouts' LVS, once they were drawn), the logic is
 the RTL through d_cosim, and no layout is extracted yet, so rows that the
 specification states on the extracted core are schematic figures.
 
@@ -139,14 +141,44 @@ Run the tests and the whole sign-off, as continuous integration does:
     bash .ci/run
 
 `.ci/run` installs what is missing, builds the logic library that ngspice
-loads (`make rtl`), runs the project's own tests (`make test`), prints
-`signoff/pending` and runs `signoff run signoff/ovelta.toml` at every corner.
-It ends with the staircase run's CPU a cycle and the CPU time of the run.
+loads (`make rtl`), draws the OTA and the FIR bank (`make layout`, Magic),
+runs the project's own tests (`make test`), prints `signoff/pending` and
+runs `signoff run` on each configuration in `signoff/` at every corner: the
+converter (`ovelta.toml`), then the OTA and the FIR bank drawn alone
+(`ovelta_ota.toml`, `ovelta_fir.toml`). It ends with the staircase run's
+CPU a cycle and the CPU time of the run. `make layout-png` redraws the
+pictures of the layouts under doc/.
 
 Two longer runs stay outside CI, and their results are recorded:
 
     make crossings     # each block's shortest bench at the crossings (doc/crossings.md)
     make ota-study     # the OTA candidate decks at slow and ff 85 C 1.08 V (doc/design_review.rst)
+
+## Layout
+
+The OTA and the FIR bank are drawn by the Magic Tcl scripts
+`layout/ovelta_ota.tcl` and `layout/ovelta_fir.tcl` from the kit's device
+generators; `make layout` writes build/layout/*.gds. Each cell is signed
+off alone, kind analog, in `signoff/ovelta_ota.toml` and
+`signoff/ovelta_fir.toml`: both pass DRC in the kit's KLayout deck, LVS and
+extraction (`signoff run signoff/ovelta_fir.toml` on the tree of this
+section, 2026-12-23). The OTA is 100.3 by 90.0 um (9,023 um2) with 885 fF
+of extracted wiring, the FIR bank 139.4 by 189.8 um (26,445 um2) with
+2,948 fF. The OTA's input pairs and cascodes are unit devices in ABBA
+order with dummies; the FIR's C_F, C1, C2a and C2b of both sides are 56
+units in a common-centroid array inside a ring of dummies.
+
+![OTA layout](doc/ovelta_ota_layout.png) ![FIR layout](doc/ovelta_fir_layout.png)
+
+This first cut is not yet good enough to replace the schematics in the
+converter: every net runs on a Metal3 track in shared channels, so the
+FIR's capacitors carry 50 to 220 fF of wiring each and its ratios C1/C_F
+and C2/C_F read 38 to 44% off (row fir_ratio, limit 1%), and the extracted
+OTA's loaded gain is 43.8 to 45.4 dB against 55.0 to 58.0 on the schematic
+(row ota_gain, limit 54 dB), from output-to-gate coupling in the channels.
+Both rows stand in `signoff/pending`, and the converter's rows still run on
+the schematics (`doc/design_failures.md`, "First-cut core layouts: channel
+wiring too heavy" and "Wide single fingers in the OTA schematic").
 
 ## Sign-off
 
@@ -163,7 +195,8 @@ is on the list `signoff/pending`, which CI prints.
 | cells/ | one SPICE subcircuit a block; `ovelta.spice` is the top |
 | rtl/ | the control logic, `ovelta_ctrl.sv` |
 | benches/ | ngspice decks, one a row; `codes.tcl` (output codes to level errors, setup and hold), `taps.tcl` (tap check), `cputime.tcl` (CPU a cycle) and `wavetable.tcl`, which they share; `study/`, the OTA candidate decks |
-| tests/ | the logic's self-checking testbench, the tests of the Tcl measurements and the planted fault |
+| tests/ | the logic's self-checking testbench, the tests of the Tcl measurements and of the FIR ratio bench, and the planted fault |
 | crossings/ | the configuration of `make crossings`, outside CI |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures, crossings |
+| layout/ | the Magic scripts of the OTA and the FIR bank, and `png.py`, which draws their pictures |
+| signoff/ | the locked limits, the configurations (the converter, the OTA and the FIR bank drawn alone) and the pending list |
+| doc/ | design review, design failures, crossings, pictures of the layouts |

@@ -762,3 +762,73 @@ heading for was not read. Nodesets that put each bias
 instance near its running state (ibn 0.24 V, pg 0.85 V, vcm 0.49 V) solve
 it at tt, slow, fast and the four crossings.
 
+
+## Generator gate contacts on narrow devices
+The kit's Magic generator puts the gate contact of a device under 1 um wide
+0.16 um from the source and drain metal (M1.b asks 0.18), and at 0.15 um
+wide leaves 0.063 um2 of Metal1 on each contact (M1.d asks 0.09); two
+fingers of 0.13 um length get gate contacts 0.08 um apart. KLayout's deck
+found 50 M1.d, 52 M1.b, 90 M2.b and 88 V1.b faults in the first OTA layout.
+Fix: the layout scripts give such devices gate_to_polycont 0.5 (a parameter
+the generator takes over its rule set), lengthen each contact's Metal1
+0.4 um away from the gate, and join the gate contacts of short multi-finger
+devices with one poly bar (conn_gates). Both cells then pass DRC.
+
+## Ties too far from the devices
+With its ties only under channel A and over channel D, each 13 to 24 um
+high, the OTA's PMOS row stood more than 20 um from an n-well tie (LU.a, 2
+faults) and the FIR's NMOS row more than 20 um from a substrate tie (LU.b,
+52 faults). Fix: a row of ties just under each device row, on the track of
+its rail nearest the row, with its stubs placed between the devices' stubs.
+
+## A layout script's proc named units
+The FIR script's helper that lists a capacitor's units was first called
+`units`, which is also Magic's own command for the unit of measure; the
+capacitor generator calls it, so every MIM came out empty and LVS found no
+capacitor in the layout. Renamed unitlist.
+
+## Wide single fingers in the OTA schematic
+The OTA schematic has its tail (18 um) and input devices (20 um) as single
+fingers; the layout draws them as 4.5 and 5 um fingers, which LVS matches
+as parallel devices. The kit's PSP model does not scale with the width
+there: at V_SG 0.5 V, V_SD 0.25 V and tt, a 20 um by 0.5 um PMOS finger
+carries 1.09 uA an um, four fingers of 5 um 1.70, of 10 um 1.66, of 15 um
+1.60 (a single-device deck on the kit's models); NMOS fingers of 4 and 8 um
+(l 3 um) differ by 10%. So the drawn OTA draws 5.23 uA instead of 4.41 in
+ota_loop at tt (signoff sim signoff/ovelta_ota.toml ota_loop, extracted),
+its output common mode sits 25 mV higher and its NMOS inputs 21 mV nearer
+triode. The same is true of the sampler's 16 um PMOS, not drawn yet.
+Attempt 1: the schematic with the layout's fingers (input pairs 4 x 5 um,
+tail 4 x 3.4 um to keep the current) read 4.26 uA and 56.5 dB at tt, 6.83
+uA and 55.1 dB at fast, copy_error 2.09, 2.52 and 2.52% at tt, slow and
+fast; but ota_loop found no operating point at slow (gmin and source
+stepping failed, NaN at the copy instance's bias), nor with a 3.5 um tail.
+Not kept: the schematic stays at single fingers until the operating point
+at slow is found, and the extracted OTA's figures carry the difference.
+
+## First-cut core layouts: channel wiring too heavy
+Both cells are wired by one Metal3 track a net in each channel, every
+device terminal dropping a stub onto it. That joins everything at the first
+try (LVS matched at once) but lays long parallel tracks side by side: the
+extraction finds 885 fF of wiring in the OTA and 2,948 fF in the FIR,
+against 29 and 42 fF estimated in the schematics.
+- FIR: the capacitor ratios read from the extracted cell (fir_ratios)
+  are C_F 190 and 163 fF, C1 646 and 588 fF, C2a 404 and 365 fF at tt
+  against 113, 362 and 180 fF on the schematic; C1/C_F and C2/C_F are 38 to
+  44% off (row fir_ratio, signoff/ovelta_fir.toml). Each row of the
+  capacitor array carries a track of every net it holds across the whole
+  array, under the next row's plates, and the tracks of c1p, c2ap, vgp and
+  outp run beside each other and beside the logic's.
+- OTA: the loaded open-loop gain of the extracted OTA is 44.7 dB at tt
+  against 57.0 dB on the schematic (row ota_gain). Besides the finger
+  widths above, the channels couple each output to the input gates, which
+  hang on the coupling capacitors only: ngp to outp 7.7 fF, ngp to outn
+  5.8 fF, ngn to ngp 8.5 fF, pgn to pgp 13.2 fF. By a hand estimate, not
+  checked by a run, the 1.9 fF left between the straight and the crossed
+  output coupling on some 240 fF of gate closes a loop of about 6 at 57 dB,
+  enough for a drop of this size; with the OTA's current restored to
+  4.24 uA (attempt 1 above) the extracted gain was still 44.8 dB, so the
+  finger widths are not the cause.
+Fix to come: wire the capacitor plates and the virtual grounds, gates and
+outputs by short dedicated paths away from the switched nets, shield the
+gate nets, and keep the channel tracks for bias and logic only.
