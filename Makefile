@@ -24,6 +24,7 @@ LAYOUTS := build/layout/ovelta_ota.gds build/layout/ovelta_fir.gds
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
 	$(MAGIC) $< > build/$*.magic.log 2>&1 < /dev/null || (cat build/$*.magic.log; false)
 	grep -E '^$*: ' build/$*.magic.log
 	test -f $@
