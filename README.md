@@ -31,37 +31,37 @@ NTF(z) = 1 - c1 z^-1 + c2 z^-2.
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of
-commit 026374c (2026-12-23), unchanged. The sign-off ended SIGNOFF OPEN
-(every row that failed is in `signoff/pending`, as the model, logic and flow
-rows are not built yet) after 3,387 s, faults PASS; the whole run took
-57 minutes of wall time (19:28 to 20:25) and 405 minutes of CPU (user
-403.8 min, sys 1.0 min), within CI's 120 minutes on this machine. Magic and
-KLayout runs of single seconds, on one thread each, shared the machine for
-part of it. The six dc decks took 2,675 to 2,806 s each; the same decks
-took 5,084 to 5,552 s in the run of commit e4f89ab, whose row figures are
-the same as these, so the machine ran this one about twice as fast.
-All figures are on the schematic: every analog block
-is transistors with junction areas and estimated wire loads (save the OTA
-and the FIR bank, whose estimates left their schematics, the reference of
-their layouts' LVS, once they were drawn), the logic is
-the RTL through d_cosim, and no layout is extracted yet, so rows that the
-specification states on the extracted core are schematic figures.
+commit 923b90a (2026-12-23), unchanged. The converter's sign-off ended
+SIGNOFF OPEN (every row that failed is in `signoff/pending`, as the model,
+logic and flow rows are not built yet) after 3,369 s, faults PASS; those of
+the OTA and the FIR bank drawn alone ended SIGNOFF OPEN too (see Layout).
+The whole run took 58 minutes of wall time (22:48 to 23:46) and 401
+minutes of CPU (user 400.1 min, sys 1.1 min), within CI's 120 minutes on
+this machine; the six dc decks took 2,557 to 2,735 s each. All figures
+are on the schematic: every analog block is transistors with junction
+areas and estimated wire loads (save the OTA and the FIR bank, whose
+estimates left their schematics, the reference of their layouts' LVS,
+once they were drawn), the logic is the RTL through d_cosim, and the
+converter runs on no extracted layout yet, so rows that the specification
+states on the extracted core are schematic figures. The run of commit
+026374c, with the wire-load estimates still in the OTA and the FIR, read
+the figures in brackets where they differ.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.156% | | | met (schematic) |
-| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.229% | 0.031% | 0.031% | met (schematic) |
-| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.031%, 0.094% | 0%, 0.063% | 0.094%, 0.094% | met (schematic) |
-| power, analog supply plus reference (conversions 4 to 13) | <= 12 uW | 9.03 uW | | | met (schematic) |
-| power stretch | <= 7 uW | 9.03 uW | | | missed, stretch |
-| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 215.0 ns | | met (schematic) |
-| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.13% | 2.21% | 2.45% | met (schematic, nominal devices) |
-| ota_pm, copy configuration | >= 60 deg | 90.4 | 93.2 | 90.2 | met (schematic) |
-| ota_cm_pm, CMFB loop in copy | >= 45 deg | 121.9 | 119.0 | 124.9 | met (schematic) |
-| ota_reset_pm, worse of whole loop and virtual-ground break | >= 45 deg | 61.6 | 77.8 | 58.3 | met (schematic) |
+| function_tt, worst level error (five levels, 12 cycles a level, 8 averaged) | <= 1% of span | 0.234% (0.156%) | | | met (schematic) |
+| function, worst end error (+-0.89 V, 16 cycles each, 12 averaged) | <= 1% | 0.292% (0.229%) | 0.031% | 0.031% | met (schematic) |
+| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.031%, 0.125% (0.094%) | 0.031%, 0.063% (0%, 0.063%) | 0.094%, 0.094% | met (schematic) |
+| power, analog supply plus reference (conversions 4 to 13) | <= 12 uW | 9.04 uW (9.03) | | | met (schematic) |
+| power stretch | <= 7 uW | 9.04 uW | | | missed, stretch |
+| conversion_time, sampling edge to residue switch settled | <= 300 ns | | 215.8 ns (215.0) | | met (schematic) |
+| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.31% (2.13%) | 1.61% (2.21%) | 2.54% (2.45%) | met (schematic, nominal devices) |
+| ota_pm, copy configuration | >= 60 deg | 90.4 | 93.3 (93.2) | 90.1 (90.2) | met (schematic) |
+| ota_cm_pm, CMFB loop in copy | >= 45 deg | 122.1 (121.9) | 119.2 (119.0) | 125.1 (124.9) | met (schematic) |
+| ota_reset_pm, worse of whole loop and virtual-ground break | >= 45 deg | 60.8 (61.6) | 77.8 | 57.4 (58.3) | met (schematic) |
 | bias_startup, to 98% of the running current | <= 20 us | 9.61 us | 10.97 us | 9.57 us | met (schematic) |
-| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.068 ns | 0.122 ns | 0.040 ns | met (schematic) |
-| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 2.44% | 0.74% | 2.53% | met (schematic) |
+| switch_order, smallest margin of the ordered switch edges (project row) | >= 0 ns | 0.068 ns | 0.121 ns (0.122) | 0.040 ns | met (schematic) |
+| tap_check, top-node step against c1 r[n-1] - c2 r[n-2] (project row) | <= 4% | 1.68% (2.44%) | 1.44% (0.74%) | 1.72% (2.53%) | met (schematic) |
 | comp_offset_sigma, 12 mismatch samples (project row) | <= 4 mV | 2.54 mV | | | met (schematic) |
 | comp_offset, every sample (project row) | <= 12 mV | 4.91 mV | | | met (schematic) |
 | dvalid_setup, dout to dvalid (project row) | >= 245 ns | 250.0 ns | | | met (schematic) |
@@ -71,14 +71,16 @@ C_F is drawn 4.8% small, so that the OTA's finite gain and settling bring
 the copy gains of the three corners within the 3%, and C1 and C2 are
 scaled to keep the taps at c1 and c2 (11.85 and 5.75 units); the copy
 bench's static part is the settled gain's distance from 8 and so holds
-that trim (3.05%, 3.18% and 2.03% at tt, slow and fast), its settling part
-is 1.06%, 4.66% and 0.49%. The loaded open-loop gain of the OTA (ota_loop,
-same run) is 56.9, 58.0 and 55.0 dB, its current 4.41 uA at tt. In the taps
-runs of the same run the copy part of the tap error is 2.27%, 3.25% and
-2.87% and the sum part 0.43%, 2.51% and 0.39% (2.94, 3.93 and 3.69% and
-1.83, 2.16 and 1.83% in the run of commit 31fefa3): the logic now holds the
-plate commands through the clock-high half, and a plate kick into the held
-deltas that the drivers' inverters had kept small is gone
+that trim (3.07%, 3.25% and 2.05% at tt, slow and fast), its settling part
+is 0.85%, 4.06% and 0.55%. The loaded open-loop gain of the OTA (ota_loop,
+same run) is 57.0, 58.1 and 55.1 dB, its current 4.41 uA at tt. In the taps
+runs of the same run the copy part of the tap error is 2.36%, 2.81% and
+2.89% and the sum part 0.78%, 1.37% and 1.19% (2.27, 3.25 and 2.87% and
+0.43, 2.51 and 0.39% with the wire-load estimates, run of commit 026374c;
+2.94, 3.93 and 3.69% and 1.83, 2.16 and 1.83% in the run of commit
+31fefa3): the logic holds the plate commands through the clock-high half,
+and a plate kick into the held deltas that the drivers' inverters had kept
+small is gone
 (`doc/design_failures.md`, 'Plates moved while the write switches
 opened'). The conversion ends at the sixth comparator firing, and the FIR
 cell holds the top switch open about 11 ns after it while the last plates
@@ -99,7 +101,7 @@ an offset of the held delta adds up to 1.6%, up to 2.0 mV from the OTA
 side and up to 0.78 mV from the CDAC's residue at the code the bench
 converts; four resizing attempts did not find the OTA side's source
 (`signoff/pending`, copy_mismatch; `doc/design_failures.md`). The planted fault (the C2 halves' sum gates swapped) is caught: the
-tap check reads 66.5 to 70.5% with it (faults, same run).
+tap check reads 66.6 to 70.3% with it (faults, same run).
 After power-up the OTA's floating input gates take about five copies to
 settle, so the first sums err by more (row 30 of `doc/design_review.rst`);
 the taps deck converts four cycles, resets the logic and checks the sums
@@ -114,17 +116,19 @@ sampler's and FIR's buffers and switch charge.
 
 The whole-converter decks run with method gear, chgtol 1e-15 and reltol
 1e-4, the setting under which no run has stopped on a solver failure in the
-CI runs so far or in this one. The staircase run costs 27.5 s of CPU a
+CI runs so far or in this one. The staircase run costs 26.1 s of CPU a
 conversion cycle at tt (cpu_s_per_cycle, printed by the run), against a
-budget of 6 s; the run of commit e4f89ab, with the same converter and the
-same codes, read 56.6 s, that of commit 31fefa3 63.8 s, the CI of commit
+budget of 6 s; the run of commit 026374c read 27.5 s, that of commit
+e4f89ab, with the same converter and the same codes as 026374c, 56.6 s,
+that of commit 31fefa3 63.8 s, the CI of commit
 5480883 81.1 s and that of commit 37697b8 38.4 s, on other machines or
 loads: CPU seconds move with the machine's speed and load by a factor of
 two here. Leaner bench drives and drivers, six comparator firings instead
 of seven and the sarclk taking validb take 27% of the device evaluations
 out of a short deck (`doc/design_failures.md`, "Cost of a conversion
-cycle", attempts 12 to 14). This run took 57 minutes and 405 minutes of
-CPU; that of commit e4f89ab 110 minutes and 781 minutes of CPU. A 2-core
+cycle", attempts 12 to 14). This run took 58 minutes and 401 minutes of
+CPU, that of commit 026374c 57 and 405, that of commit e4f89ab 110 and
+781. A 2-core
 machine would need about half the CPU in wall time, some 200 to 390
 minutes, more than the limit. The cost stands in `signoff/pending` with
 its attempts in `doc/design_failures.md`.
@@ -161,8 +165,7 @@ The OTA and the FIR bank are drawn by the Magic Tcl scripts
 generators; `make layout` writes build/layout/*.gds. Each cell is signed
 off alone, kind analog, in `signoff/ovelta_ota.toml` and
 `signoff/ovelta_fir.toml`: both pass DRC in the kit's KLayout deck, LVS and
-extraction (`signoff run signoff/ovelta_fir.toml` on the tree of this
-section, 2026-12-23). The OTA is 100.3 by 90.0 um (9,023 um2) with 885 fF
+extraction (the run of `.ci/run` on commit 923b90a above). The OTA is 100.3 by 90.0 um (9,023 um2) with 885 fF
 of extracted wiring, the FIR bank 139.4 by 189.8 um (26,445 um2) with
 2,948 fF. The OTA's input pairs and cascodes are unit devices in ABBA
 order with dummies; the FIR's C_F, C1, C2a and C2b of both sides are 56

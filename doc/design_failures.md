@@ -832,3 +832,15 @@ against 29 and 42 fF estimated in the schematics.
 Fix to come: wire the capacitor plates and the virtual grounds, gates and
 outputs by short dedicated paths away from the switched nets, shield the
 gate nets, and keep the channel tracks for bias and logic only.
+
+## CI after the wire loads left the OTA and the FIR
+The first run of `.ci/run` after the OTA's and the FIR's wire-load
+estimates left their schematics (commit 4f921ca) failed twice. The planted
+C2 fault's patch no longer applied, as its context held the FIR's wiring
+lines: it is now made against the present FIR. And both dc samples at fast
+printed the same mean code, setup and hold to the last digit, which the
+sign-off takes as no sign that mismatch acts (before, their hold times had
+differed by 18 ps): the dc deck now also prints top_mean_mv, the mean
+differential top-node voltage over the averaged conversions, which a short
+copy of the deck (3.5 us at fast) read as -9.35 and -17.55 mV on samples 1
+and 2.
