@@ -31,8 +31,8 @@ build/layout/%.gds: layout/%.tcl
 
 # pictures of the layouts for the README (committed, made here)
 layout-png: $(LAYOUTS)
-	for cell in ovelta_ota ovelta_fir; do \
-		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
+	for gds in $(LAYOUTS); do \
+		klayout -zz -rd gds=$$gds -rd png=doc/$$(basename $$gds .gds)_layout.png -r layout/png.py || exit 1; \
 	done
 
 # own tests: control sequence and the measurements of codes, CPU and taps

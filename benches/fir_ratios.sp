@@ -22,72 +22,47 @@ FIR capacitor ratios, small signal
 VDD vdda 0 {vdd}
 VB vb 0 {vb}
 
-* cap NAME: a FIR with every port held; the driven node is set below
+* a FIR with its controls low (rst, ts, s1, s2a, s2b, w1, w2a, w2b)
 .subckt firheld tp tn vgp vgn outp outn vdda
 XF tp tn vgp vgn outp outn 0 0 0 0 0 0 0 0 son vdda 0 ovelta_fir
 .ends firheld
+* six nodes held at vb; a node that a source drives instead goes to a
+* throwaway node (nc...)
+.subckt hold6 a b c d e f vb
+V1 a vb 0
+V2 b vb 0
+V3 c vb 0
+V4 d vb 0
+V5 e vb 0
+V6 f vb 0
+.ends hold6
 
-* C_F of each side
+* C_F of each side: the output driven, the current read in the virtual
+* ground's source
 XCFP tp1 tn1 vg1p vg1n o1p o1n vdda firheld
-VTP1 tp1 vb 0
-VTN1 tn1 vb 0
+XP1 tp1 tn1 nc1a vg1n nc1b o1n vb hold6
 VVG1P vg1p vb 0
-VVG1N vg1n vb 0
 VO1P o1p vb 0 ac 1
-VO1N o1n vb 0
 XCFN tp2 tn2 vg2p vg2n o2p o2n vdda firheld
-VTP2 tp2 vb 0
-VTN2 tn2 vb 0
-VVG2P vg2p vb 0
+XP2 tp2 tn2 vg2p nc2a o2p nc2b vb hold6
 VVG2N vg2n vb 0
-VO2P o2p vb 0
 VO2N o2n vb 0 ac 1
-* C1, C2a, C2b of each side: instances 3 to 8
+* C1, C2a, C2b of each side: instances 3 to 8, every port held
 XC1P  tp3 tn3 vg3p vg3n o3p o3n vdda firheld
 XC1N  tp4 tn4 vg4p vg4n o4p o4n vdda firheld
 XC2AP tp5 tn5 vg5p vg5n o5p o5n vdda firheld
 XC2AN tp6 tn6 vg6p vg6n o6p o6n vdda firheld
 XC2BP tp7 tn7 vg7p vg7n o7p o7n vdda firheld
 XC2BN tp8 tn8 vg8p vg8n o8p o8n vdda firheld
-VTP3 tp3 vb 0
-VTN3 tn3 vb 0
-VVG3P vg3p vb 0
-VVG3N vg3n vb 0
-VO3P o3p vb 0
-VO3N o3n vb 0
-VTP4 tp4 vb 0
-VTN4 tn4 vb 0
-VVG4P vg4p vb 0
-VVG4N vg4n vb 0
-VO4P o4p vb 0
-VO4N o4n vb 0
-VTP5 tp5 vb 0
-VTN5 tn5 vb 0
-VVG5P vg5p vb 0
-VVG5N vg5n vb 0
-VO5P o5p vb 0
-VO5N o5n vb 0
-VTP6 tp6 vb 0
-VTN6 tn6 vb 0
-VVG6P vg6p vb 0
-VVG6N vg6n vb 0
-VO6P o6p vb 0
-VO6N o6n vb 0
-VTP7 tp7 vb 0
-VTN7 tn7 vb 0
-VVG7P vg7p vb 0
-VVG7N vg7n vb 0
-VO7P o7p vb 0
-VO7N o7n vb 0
-VTP8 tp8 vb 0
-VTN8 tn8 vb 0
-VVG8P vg8p vb 0
-VVG8N vg8n vb 0
-VO8P o8p vb 0
-VO8N o8n vb 0
+XP3 tp3 tn3 vg3p vg3n o3p o3n vb hold6
+XP4 tp4 tn4 vg4p vg4n o4p o4n vb hold6
+XP5 tp5 tn5 vg5p vg5n o5p o5n vb hold6
+XP6 tp6 tn6 vg6p vg6n o6p o6n vb hold6
+XP7 tp7 tn7 vg7p vg7n o7p o7n vb hold6
+XP8 tp8 tn8 vg8p vg8n o8p o8n vb hold6
 
 * rsti held low in every instance; the write-side nodes held at vb, the
-* measured one with 1 V AC
+* measured one driven with 1 V AC
 VR1 xcfp.xf.rsti 0 0
 VR2 xcfn.xf.rsti 0 0
 VR3 xc1p.xf.rsti 0 0
@@ -96,35 +71,20 @@ VR5 xc2ap.xf.rsti 0 0
 VR6 xc2an.xf.rsti 0 0
 VR7 xc2bp.xf.rsti 0 0
 VR8 xc2bn.xf.rsti 0 0
-.subckt holdw c1p c2ap c2bp c1n c2an c2bn vb
-V1 c1p vb 0
-V2 c2ap vb 0
-V3 c2bp vb 0
-V4 c1n vb 0
-V5 c2an vb 0
-V6 c2bn vb 0
-.ends holdw
-XH1 xcfp.xf.c1p xcfp.xf.c2ap xcfp.xf.c2bp xcfp.xf.c1n xcfp.xf.c2an xcfp.xf.c2bn vb holdw
-XH2 xcfn.xf.c1p xcfn.xf.c2ap xcfn.xf.c2bp xcfn.xf.c1n xcfn.xf.c2an xcfn.xf.c2bn vb holdw
+XH1 xcfp.xf.c1p xcfp.xf.c2ap xcfp.xf.c2bp xcfp.xf.c1n xcfp.xf.c2an xcfp.xf.c2bn vb hold6
+XH2 xcfn.xf.c1p xcfn.xf.c2ap xcfn.xf.c2bp xcfn.xf.c1n xcfn.xf.c2an xcfn.xf.c2bn vb hold6
 VC3 xc1p.xf.c1p vb 0 ac 1
-XH3 xc1p.xf.c2ap xc1p.xf.c2bp xc1p.xf.c1n xc1p.xf.c2an xc1p.xf.c2bn vb holdw5
+XH3 nc3 xc1p.xf.c2ap xc1p.xf.c2bp xc1p.xf.c1n xc1p.xf.c2an xc1p.xf.c2bn vb hold6
 VC4 xc1n.xf.c1n vb 0 ac 1
-XH4 xc1n.xf.c1p xc1n.xf.c2ap xc1n.xf.c2bp xc1n.xf.c2an xc1n.xf.c2bn vb holdw5
+XH4 xc1n.xf.c1p xc1n.xf.c2ap xc1n.xf.c2bp nc4 xc1n.xf.c2an xc1n.xf.c2bn vb hold6
 VC5 xc2ap.xf.c2ap vb 0 ac 1
-XH5 xc2ap.xf.c1p xc2ap.xf.c2bp xc2ap.xf.c1n xc2ap.xf.c2an xc2ap.xf.c2bn vb holdw5
+XH5 xc2ap.xf.c1p nc5 xc2ap.xf.c2bp xc2ap.xf.c1n xc2ap.xf.c2an xc2ap.xf.c2bn vb hold6
 VC6 xc2an.xf.c2an vb 0 ac 1
-XH6 xc2an.xf.c1p xc2an.xf.c2ap xc2an.xf.c2bp xc2an.xf.c1n xc2an.xf.c2bn vb holdw5
+XH6 xc2an.xf.c1p xc2an.xf.c2ap xc2an.xf.c2bp xc2an.xf.c1n nc6 xc2an.xf.c2bn vb hold6
 VC7 xc2bp.xf.c2bp vb 0 ac 1
-XH7 xc2bp.xf.c1p xc2bp.xf.c2ap xc2bp.xf.c1n xc2bp.xf.c2an xc2bp.xf.c2bn vb holdw5
+XH7 xc2bp.xf.c1p xc2bp.xf.c2ap nc7 xc2bp.xf.c1n xc2bp.xf.c2an xc2bp.xf.c2bn vb hold6
 VC8 xc2bn.xf.c2bn vb 0 ac 1
-XH8 xc2bn.xf.c1p xc2bn.xf.c2ap xc2bn.xf.c2bp xc2bn.xf.c1n xc2bn.xf.c2an vb holdw5
-.subckt holdw5 a b c d e vb
-V1 a vb 0
-V2 b vb 0
-V3 c vb 0
-V4 d vb 0
-V5 e vb 0
-.ends holdw5
+XH8 xc2bn.xf.c1p xc2bn.xf.c2ap xc2bn.xf.c2bp xc2bn.xf.c1n xc2bn.xf.c2an nc8 vb hold6
 
 .control
 ac lin 1 1e6 1e6

@@ -291,21 +291,19 @@ foreach net $chD {set tracky(D,$net) [expr {$yD0 + $i * $track_pitch}]; incr i}
 set ytop [expr {$yD0 + ([llength $chD] - 1) * $track_pitch}]
 
 # --- place the rows ---------------------------------------------------------
-set row N
-set x 0.0
-foreach d $nrow {
-    lassign $d t w l nf nd ng ns
-    set x [expr {[mos $t $w $l $nf $x $yN [list D $nd G $ng S $ns]] + $gap}]
+# placerow ROW DEVICES Y: the devices left to right from x = 0, their
+# diffusion bottoms at Y; returns the x after the last
+proc placerow {name devices y} {
+    global row gap
+    set row $name
+    set x 0.0
+    foreach d $devices {
+        lassign $d t w l nf nd ng ns
+        set x [expr {[mos $t $w $l $nf $x $y [list D $nd G $ng S $ns]] + $gap}]
+    }
+    return $x
 }
-set xN $x
-set row P
-set x 0.0
-foreach d $prow {
-    lassign $d t w l nf nd ng ns
-    set x [expr {[mos $t $w $l $nf $x $yP [list D $nd G $ng S $ns]] + $gap}]
-}
-set xP $x
-set xrow [expr {max($xN, $xP)}]
+set xrow [expr {max([placerow N $nrow $yN], [placerow P $prow $yP])}]
 
 
 # --- stubs: Metal2 from each terminal to its track, via2 on the track --------

@@ -254,21 +254,19 @@ foreach net $chD {set tracky(D,$net) [expr {$yD0 + $i * $track_pitch}]; incr i}
 set ytop [expr {$yD0 + ([llength $chD] - 1) * $track_pitch}]
 
 # --- place the rows ---------------------------------------------------------
-set row N
-set x 0.0
-foreach d $nrow {
-    lassign $d t w l nf nd ng ns
-    set x [expr {[mos $t $w $l $nf $x $yN [list D $nd G $ng S $ns]] + $gap}]
+# placerow ROW DEVICES Y: the devices left to right from x = 0, their
+# diffusion bottoms at Y; returns the x after the last
+proc placerow {name devices y} {
+    global row gap
+    set row $name
+    set x 0.0
+    foreach d $devices {
+        lassign $d t w l nf nd ng ns
+        set x [expr {[mos $t $w $l $nf $x $y [list D $nd G $ng S $ns]] + $gap}]
+    }
+    return $x
 }
-set xN $x
-set row P
-set x 0.0
-foreach d $prow {
-    lassign $d t w l nf nd ng ns
-    set x [expr {[mos $t $w $l $nf $x $yP [list D $nd G $ng S $ns]] + $gap}]
-}
-set xP $x
-set xrow [expr {max($xN, $xP)}]
+set xrow [expr {max([placerow N $nrow $yN], [placerow P $prow $yP])}]
 
 # --- stubs: Metal2 from each terminal to its track, via2 on the track --------
 array set trackx {}
@@ -359,27 +357,33 @@ proc drop {net x ytop} {
     extend "D,$net" $x
     lappend m4 [list $net $x [expr {$ty - 0.15}] $ytop]
 }
-set capcell {}
+# x of a unit's bottom-plate and top-plate tabs, for its centre cx
+proc captabs {cx w} {
+    return [list [expr {$cx - $w / 2.0 + 0.6}] [expr {$cx + $w / 2.0 - 1.02}]]
+}
+array set capcell {}
 proc cap {w l cx cy nt nb} {
     global capcell
-    box values -1000 -1000 -1000 -1000
-    set p [sg13g2::cap_cmim_defaults]
-    dict set p w $w
-    dict set p l $l
-    magic::gencell sg13g2::cap_cmim tmpcap {*}$p
-    set cd [instance list celldef tmpcap]
-    select cell tmpcap
-    delete
+    set key "$w $l"
+    if {![info exists capcell($key)]} {
+        box values -1000 -1000 -1000 -1000
+        set p [sg13g2::cap_cmim_defaults]
+        dict set p w $w
+        dict set p l $l
+        magic::gencell sg13g2::cap_cmim tmpcap {*}$p
+        set capcell($key) [instance list celldef tmpcap]
+        select cell tmpcap
+        delete
+    }
     box values $cx $cy $cx $cy
-    getcell $cd child 0 0 parent $cx $cy
+    getcell $capcell($key) child 0 0 parent $cx $cy
+    lassign [captabs $cx $w] xb xt
     set yb [expr {$cy - $l / 2.0 - 0.6}]
     # bottom plate tab and via4
-    set xb [expr {$cx - $w / 2.0 + 0.6}]
     rect metal5 [expr {$xb - 0.4}] [expr {$yb - 1.2}] [expr {$xb + 0.4}] [expr {$yb + 0.1}]
     rect via4 [expr {$xb - 0.1}] [expr {$yb - 0.9}] [expr {$xb + 0.1}] [expr {$yb - 0.7}]
     drop $nb $xb [expr {$yb - 0.6}]
     # top plate tab, TopVia1 and via4
-    set xt [expr {$cx + $w / 2.0 - 1.02}]
     set yv [expr {$yb - 1.6}]
     rect metal6 [expr {$xt - 0.82}] [expr {$yv - 0.7}] [expr {$xt + 0.82}] [expr {$cy - $l / 2.0 + 1.0}]
     rect via5 [expr {$xt - 0.31}] [expr {$yv - 0.31}] [expr {$xt + 0.31}] [expr {$yv + 0.31}]
@@ -407,7 +411,7 @@ for {set shift 0.0} {$shift < 6.0} {set shift [expr {$shift + 0.2}]} {
     foreach c $caprow2 {
         lassign $c w l nt nb
         set cx [expr {$x + $w / 2.0 + 0.6}]
-        foreach xd [list [expr {$cx - $w / 2.0 + 0.6}] [expr {$cx + $w / 2.0 - 1.02}]] {
+        foreach xd [captabs $cx $w] {
             foreach x1 $xs {if {abs($xd - $x1) < 0.6} {set ok 0}}
         }
         set x [expr {$x + $w + 1.2 + 1.4}]
