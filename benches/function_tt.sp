@@ -18,6 +18,6 @@ tran 1n 61.5u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-rusage trantime
+rusage trantime traniter
 .endc
 .end

@@ -1,0 +1,2 @@
+* a cell that the netlist does not define
+XA a b nocell
