@@ -23,14 +23,22 @@ XS2 ramp arm sink vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XS3 sink ibn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 200 nA mirror of ibn
 XCW1 ramp vss cparasitic c=0.5f
 
-* sense the ramp with a long-channel inverter
-* Its trip point scales with the supply, which offsets the slower
-* devices at the slow corner; the long channels keep the crowbar current
-* of the 20 ns ramp near 0.5 uA until the ramp reaches ground.
-XT1 ready ramp vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XT2 ready ramp vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* integrate the sense current on ready
+* The sense PMOS charges a MIM unit on ready once the ramp has fallen below
+* its threshold, and the clock starts when ready crosses the NAND3's
+* threshold. An inverter sensing the ramp handed a slow node of a few fF
+* straight to the fast clock chain: ready flipped inside one long solver
+* step along with the clock gate, the comparator's regeneration and valid,
+* and the Newton solve of that step ran into NaN (doc/design_failures.md,
+* 'Transient stops with timestep too small'). On 30 fF ready's charge lies
+* above the solver's charge tolerance, so its rise limits the step before
+* the clock gate trips, and its rise of about 50 mV/ns at slow spreads the
+* NAND3's edge over a few steps. Ready charges only while armed, so the
+* stage draws no static current; charging the unit costs about 0.2 uW at
+* six firings a cycle.
+XT1 ready ramp vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak and long: a slow, current-limited rise
 XT3 ready armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ clears ready at once when disarmed
-XCW3 ready vss cparasitic c=2f
+XCr ready vss cap_cmim w=4.4u l=4.4u   $ 30 fF, one FIR unit
 
 * gate the clock with NAND3
 * Valid and enable reach the output through this gate alone, so the
