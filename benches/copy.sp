@@ -101,7 +101,7 @@ Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda 0 ovel
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 + 0 vdda vdda vdda vdda 0 vdda 0 0 0 0 0 conv vref vdda 0 ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 0 ovelta_cdac
-Xfir tp tn vgp vgn outp outn ts rst off off off wr wr off son vdda 0 ovelta_fir
+Xfir tp tn vgp vgn outp outn ts rst off off off wr wr off son sdone vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota
 Xbias ibn vcm vdda 0 ovelta_bias
 * the comparator's input load on the top nodes

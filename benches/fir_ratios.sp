@@ -24,7 +24,7 @@ VB vb 0 {vb}
 
 * a FIR with its controls low (rst, ts, s1, s2a, s2b, w1, w2a, w2b)
 .subckt firheld tp tn vgp vgn outp outn vdda
-XF tp tn vgp vgn outp outn 0 0 0 0 0 0 0 0 son vdda 0 ovelta_fir
+XF tp tn vgp vgn outp outn 0 0 0 0 0 0 0 0 son sdone vdda 0 ovelta_fir
 .ends firheld
 * six nodes held at vb; a node that a source drives instead goes to a
 * throwaway node (nc...)

@@ -7,9 +7,14 @@ Ovelta order: margins of the ordered switch edges
 * the supply; it starts to close when either gate crosses the same levels
 * the other way. Each margin is start of the later switch minus off of the
 * earlier one, the smallest over both cycles.
+* The FIR cell's sum handshake sdone (crossing half the supply) must rise
+* only while the sums are on, and fall only once they are off: the logic
+* ends the sum at its rise and turns the drivers on at its fall. The bench
+* holds the sums for tsum = 40 ns, longer than the cell's sum delay at every
+* corner (about 29 ns at slow), so sdone rises within the commanded sum.
 
 .options reltol=1e-4 chgtol=1e-15 rshunt=1e12
-.param tper=1u tclk=750n teoc=300n tsum=15n
+.param tper=1u tclk=750n teoc=300n tsum=40n
 
 * supplies and reference
 VDDA vdda 0 {vdd}
@@ -58,7 +63,7 @@ Xsmp inp inn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 trk son vdda 0 ovel
 Xdrv bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0
 + 0 vdda vdda vdda vdda 0 vdda 0 0 0 0 0 conv vref vdda 0 ovelta_drv
 Xdac tp tn bp5 bp4 bp3 bp2 bp1 bp0 bn5 bn4 bn3 bn2 bn1 bn0 0 ovelta_cdac
-Xfir tp tn vgp vgn outp outn ts rst sum sum off wr wr off son vdda 0 ovelta_fir
+Xfir tp tn vgp vgn outp outn ts rst sum sum off wr wr off son sdone vdda 0 ovelta_fir
 Xota vgp vgn outp outn rst vcm ibn vdda 0 ovelta_ota
 Xbias ibn vcm vdda 0 ovelta_bias
 Xcmp tp tn off cmpp cmpn valid validb vdda 0 ovelta_comp
@@ -67,10 +72,11 @@ Xcmp tp tn off cmpp cmpn valid validb vdda 0 ovelta_comp
 set num_threads=1
 save v(vdda) v(xfir.tsg) v(xfir.tsb) v(xfir.rstg) v(xfir.rstn) v(xfir.w1g) v(xfir.w1b)
 + v(xfir.w2ag) v(xfir.w2ab) v(xfir.s1g) v(xfir.s1gb) v(xfir.s2ag) v(xfir.s2agb)
-+ v(xsmp.trkg) v(xsmp.trkb) v(xdrv.convg) v(xdrv.convb)
++ v(xsmp.trkg) v(xsmp.trkb) v(xdrv.convg) v(xdrv.convb) v(sdone)
 tran 0.1n 3u 0 0.5n uic
 let vlow = 0.1*mean(v(vdda))
 let vhigh = 0.9*mean(v(vdda))
+let vhalf = 0.5*mean(v(vdda))
 
 * switch state levels: off once both are below zero, started once either is above
 let top_n = v(xfir.tsg) - vlow
@@ -105,6 +111,8 @@ let eoc_reset_top_ns = 1e9
 let edge_sum_write_ns = 1e9
 let edge_top_sum_ns = 1e9
 let edge_sum_track_ns = 1e9
+let edge_sum_sdone_ns = 1e9
+let edge_sdone_sum_ns = 1e9
 let rise_write_reset_ns = 1e9
 let rise_write_track_ns = 1e9
 let rise_drive_track_ns = 1e9
@@ -138,6 +146,21 @@ foreach k 1 2
   echo "cycle $k: sum off to sampler open $&m ns"
   if m < edge_sum_track_ns
     let edge_sum_track_ns = m
+  end
+
+  * sum handshake: sdone rises with the sums on (the sum's length), falls
+  * once they are off
+  meas tran sdone_rise$k when v(sdone)=$&vhalf rise=1 td=$&t_edge
+  meas tran sdone_fall$k when v(sdone)=$&vhalf fall=1 td=$&t_edge
+  let m = 1e9*(sdone_rise$k - max(sum1_on$k, sum2_on$k))
+  echo "cycle $k: sum on to sdone rise $&m ns"
+  if m < edge_sum_sdone_ns
+    let edge_sum_sdone_ns = m
+  end
+  let m = 1e9*(sdone_fall$k - max(sum1_off$k, sum2_off$k))
+  echo "cycle $k: sum off to sdone fall $&m ns"
+  if m < edge_sdone_sum_ns
+    let edge_sdone_sum_ns = m
   end
 
   * end of the sum: sums off, then write switches on (the caps charge on
@@ -179,12 +202,16 @@ echo "eoc_reset_top_ns = $&eoc_reset_top_ns"
 echo "edge_sum_write_ns = $&edge_sum_write_ns"
 echo "edge_top_sum_ns = $&edge_top_sum_ns"
 echo "edge_sum_track_ns = $&edge_sum_track_ns"
+echo "edge_sum_sdone_ns = $&edge_sum_sdone_ns"
+echo "edge_sdone_sum_ns = $&edge_sdone_sum_ns"
 echo "rise_write_reset_ns = $&rise_write_reset_ns"
 echo "rise_write_track_ns = $&rise_write_track_ns"
 echo "rise_drive_track_ns = $&rise_drive_track_ns"
 let margin_ns = min(eoc_reset_top_ns, edge_sum_write_ns)
 let margin_ns = min(margin_ns, edge_top_sum_ns)
 let margin_ns = min(margin_ns, edge_sum_track_ns)
+let margin_ns = min(margin_ns, edge_sum_sdone_ns)
+let margin_ns = min(margin_ns, edge_sdone_sum_ns)
 let margin_ns = min(margin_ns, rise_write_reset_ns)
 let margin_ns = min(margin_ns, rise_write_track_ns)
 let margin_ns = min(margin_ns, rise_drive_track_ns)

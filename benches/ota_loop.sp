@@ -91,7 +91,7 @@ XB_copy ibn_copy vcm_copy vdda 0 ovelta_bias
 VM_copy vdda vdo_copy 0
 VR_copy rst_copy 0 0
 XO_copy gp_copy gn_copy outp_copy outn_copy rst_copy vcm_copy ibn_copy vdo_copy 0 ovelta_ota
-XF_copy tp_copy tn_copy xp_copy xn_copy outp_copy outn_copy vdda rst_copy 0 0 0 vdda vdda 0 son_copy vdda 0 ovelta_fir
+XF_copy tp_copy tn_copy xp_copy xn_copy outp_copy outn_copy vdda rst_copy 0 0 0 vdda vdda 0 son_copy sdone_copy vdda 0 ovelta_fir
 XTP_copy tp_copy 0 cdac_load
 XTN_copy tn_copy 0 cdac_load
 VIP_copy xp_copy gp_copy dc 0 ac {av}
@@ -108,7 +108,7 @@ XB_track ibn_track vcm_track vdda 0 ovelta_bias
 VM_track vdda vdo_track 0
 VR_track rst_track 0 {vdd}
 XO_track gp_track gn_track outp_track outn_track rst_track vcm_track ibn_track vdo_track 0 ovelta_ota
-XF_track tp_track tn_track xp_track xn_track outp_track outn_track vdda rst_track 0 0 0 0 0 0 son_track vdda 0 ovelta_fir
+XF_track tp_track tn_track xp_track xn_track outp_track outn_track vdda rst_track 0 0 0 0 0 0 son_track sdone_track vdda 0 ovelta_fir
 XTP_track tp_track 0 cdac_load
 XTN_track tn_track 0 cdac_load
 VIP_track xp_track gp_track dc 0 ac {av}
@@ -123,7 +123,7 @@ XB_conv ibn_conv vcm_conv vdda 0 ovelta_bias
 VM_conv vdda vdo_conv 0
 VR_conv rst_conv 0 {vdd}
 XO_conv gp_conv gn_conv outp_conv outn_conv rst_conv vcm_conv ibn_conv vdo_conv 0 ovelta_ota
-XF_conv tp_conv tn_conv xp_conv xn_conv outp_conv outn_conv 0 rst_conv 0 0 0 vdda vdda 0 son_conv vdda 0 ovelta_fir
+XF_conv tp_conv tn_conv xp_conv xn_conv outp_conv outn_conv 0 rst_conv 0 0 0 vdda vdda 0 son_conv sdone_conv vdda 0 ovelta_fir
 XTP_conv tp_conv 0 cdac_load
 XTN_conv tn_conv 0 cdac_load
 VIP_conv xp_conv gp_conv dc 0 ac {av}

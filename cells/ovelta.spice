@@ -18,7 +18,7 @@ Xclk en validb clkc ibn vdda vss ovelta_sarclk
 
 * residue copy and FIR taps
 Xota vgp vgn outp outn rst vcm ibn vdda vss ovelta_ota
-Xfir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss ovelta_fir
+Xfir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son sdone vdda vss ovelta_fir
 Xbias ibn vcm vdda vss ovelta_bias
 
 * VREF decoupling, 2 pF MIM

@@ -4,7 +4,10 @@
 * C2[sel] sit through write switches; at the next sampling edge C1 (crossed,
 * +c1) and C2[sel] (straight, -c2) share charge with the top nodes while the
 * bottom plates are still held on the input.
-.subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss
+* sdone times the sum for the logic: it rises a fixed delay after the top
+* switch has opened and falls once every sum switch is open again and the
+* write switch of C1 closes.
+.subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son sdone vdda vss
 
 * reset-off level rsti, high some 10 ns after the reset's n gate is low
 * The logic ends the conversion at the decision of bit 1 and opens the OTA
@@ -230,4 +233,31 @@ XSAn c2an s2ag tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.
 XSAnP c2an s2agb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XSBn c2bn s2bg tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSBnP c2bn s2bgb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* sum handshake sdone (devices at the end of the cell, so the mismatch draws
+* of the devices above stay as they were)
+* The logic ends the sum at the sdone rise and turns the drivers on at its
+* fall. A comparator firing used to time the sum, at about 750 time points a
+* cycle in the converter decks. The delay starts when the top switch is
+* fully open (tsgi), which happens in every cycle, also when no write cap is
+* full and no sum switch closes, and the sum gates close right after it.
+* sdone = NOR(sdib, w1g): it falls as the write switch of C1 closes, which its
+* gate allows only once every sum switch is open (sonb), so its fall means
+* the sum is over and its switches are open. The top switch closing (copy,
+* skipped copy, clock rise) resets sdib at once.
+* sdib: discharged by a starved NMOS while the top switch is open. Its
+* current follows the NMOS like the sum switches' on-resistance, so the sum
+* time and its settling move together over the corners: 0.15/10 um into 58 fF
+* gives about 29 ns at slow, 21 ns at tt and 19 ns at fast (tsgi to sdone),
+* near the comparator clock delay that timed the sum before. The NOR after
+* it is a plain gate of modest gain, as rsti's NOR above, so the slow ramp
+* hands over to no regenerative chain.
+XPsd sdib tsgi vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ fast reset while the top switch is closed
+XNsd sdib tsgi vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved discharge, the sum delay
+XCsd0 sdib vss cap_cmim w=4.4u l=4.4u $ 2 x 29 fF delay load, dummy-ring units in the layout
+XCsd1 sdib vss cap_cmim w=4.4u l=4.4u
+XPsd1 sdx sdib vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPsd2 sdone w1g sdx vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNsd1 sdone sdib vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNsd2 sdone w1g vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives only the logic's input bridge
 .ends ovelta_fir

@@ -183,6 +183,9 @@ set nrow [list \
     "$n 1 0.13 1 c1n w1g outn XWc1Nn" \
     "$n 1 0.13 1 vgn rstg outn XRSn" \
     "$n 3 0.13 1 tn tsg vgn XTSn" \
+    "$n 0.15 10 1 sdib tsgi vss XNsd" \
+    "$n 0.3 0.13 1 sdone sdib vss XNsd1" \
+    "$n 0.3 0.13 1 sdone w1g vss XNsd2" \
 ]
 set prow [list \
     "$p 3 0.13 2 tp tsb vgp XTSPp" \
@@ -237,9 +240,12 @@ set prow [list \
     "$p 2 0.13 1 c1n w1b outn XWc1Pn" \
     "$p 2 0.13 1 vgn rstn outn XRSPn" \
     "$p 3 0.13 2 tn tsb vgn XTSPn" \
+    "$p 0.3 0.13 1 sdib tsgi vdda XPsd" \
+    "$p 0.6 0.13 1 sdx sdib vdda XPsd1" \
+    "$p 0.6 0.13 1 sdone w1g sdx XPsd2" \
 ]
 
-set ports {tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss}
+set ports {tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son sdone vdda vss}
 
 # nets of each channel, in track order from the bottom
 proc addnet {var net} {
@@ -443,9 +449,15 @@ for {set r 0} {$r < $nrowc + 2} {incr r} {
         }
     }
 }
-# the reset-delay capacitor XCri (29 fF on rsti) takes the lower left corner
+# the reset-delay capacitor XCri (29 fF on rsti) takes the lower left corner,
+# the sum-delay capacitors XCsd0 and XCsd1 (2 x 29 fF on sdib) the two
+# lower right ones
 set unit(0,0) [list 4.4 4.4 rsti vss]
 set unitname(0,0) XCri
+set unit(0,[expr {$ncol + 1}]) [list 4.4 4.4 sdib vss]
+set unitname(0,[expr {$ncol + 1}]) XCsd0
+set unit(0,$ncol) [list 4.4 4.4 sdib vss]
+set unitname(0,$ncol) XCsd1
 # centroid of each capacitor, weighted by unit area, from the array centre
 dict for {name u} $caps {
     set sx 0; set sy 0; set sa 0

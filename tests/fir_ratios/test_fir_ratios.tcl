@@ -18,13 +18,13 @@ set r2 1.5917
 # 'drop' leaves one inner node out, as a cell that lacks it
 proc standin {values {drop ""}} {
     lassign $values cfp c1p c2ap c2bp cfn c1n c2an c2bn
-    set text ".subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son vdda vss\n"
+    set text ".subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son sdone vdda vss\n"
     append text "CFP vgp outp ${cfp}f\nCFN vgn outn ${cfn}f\n"
     foreach {node value} [list c1p $c1p c2ap $c2ap c2bp $c2bp c1n $c1n c2an $c2an c2bn $c2bn] {
         if {$node ne $drop} {append text "C$node $node vss ${value}f\n"}
     }
     if {$drop ne "rsti"} {append text "RRSTI rsti vss 1e6\n"}
-    append text "RSON son vss 1e6\n.ends ovelta_fir\n"
+    append text "RSON son vss 1e6\nRSDONE sdone vss 1e6\n.ends ovelta_fir\n"
     return $text
 }
 
