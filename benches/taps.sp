@@ -54,19 +54,19 @@ VINN inns 0 PWL(0 {0.5-x0/2} {toff+1.6u} {0.5-x0/2} {toff+1.61u} {0.5-x1/2}
 + {toff+6.6u} {0.5-xodd/2} {toff+6.61u} {0.5-xeven/2} {toff+7.6u} {0.5-xeven/2} {toff+7.61u} {0.5-xodd/2}
 + {toff+8.6u} {0.5-xodd/2} {toff+8.61u} {0.5-xeven/2} {toff+9.6u} {0.5-xeven/2} {toff+9.61u} {0.5-xodd/2})
 
-* run to the first comparison of conversion 9, sampled at 15.25 us; the
+* run past the sum end (sdone) of conversion 9, sampled at 15.25 us; the
 * data start at 5.6 us, after the reset, so that taps.tcl counts the
 * conversions from that reset
 .control
 set num_threads=1
 save v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
 + v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an)
-+ v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)
++ v(xadc.xfir.c2bp) v(xadc.xfir.c2bn) v(xadc.sdone)
 tran 1n 15.35u 5.6u 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata taps.dat v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b)
 + v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an)
-+ v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)
++ v(xadc.xfir.c2bp) v(xadc.xfir.c2bn) v(xadc.sdone)
 .endc
 .end

@@ -57,7 +57,7 @@ if {[dict exists $options --file]} {
 
 # Read waveform table
 lassign [read_table $path 2 two] header rows
-set names {tp tn ts clkc tsb s1 s2a s2b c1p c1n c2ap c2an c2bp c2bn}
+set names {tp tn ts clkc tsb s1 s2a s2b c1p c1n c2ap c2an c2bp c2bn sdone}
 if {![regexp -nocase {^time$} [lindex $header 0]]} {
     fail "first column of $path is '[lindex $header 0]', expected time"
 }
@@ -101,13 +101,13 @@ proc differential {rows plus minus time} {
     return [expr {[value_at $rows $plus $time] - [value_at $rows $minus $time]}]
 }
 
-# Find sampling edges, comparator clocks and top-switch closings
+# Find sampling edges, sum ends, comparator clocks and top-switch closings
 # ts falls once a conversion, at the sampling edge, where the top nodes still
-# sit on the virtual grounds. The comparator clock rises six times a
-# conversion; the first starts a decision with the drivers off while C1 and
-# C2 are still on the top nodes, and the step is read as that clock starts,
-# so the comparator's kickback and the switching at the end of the sum lie
-# after it. The residue is read as the top switch's p gate tsb first falls
+# sit on the virtual grounds. The FIR cell's sdone rises once a conversion,
+# at the end of the sum: the logic opens the sum switches and the sampler
+# and puts the trial code on the plates after it, while C1 and C2 are still
+# on the top nodes as it crosses half the supply, so the step is read there.
+# The comparator clock then rises five times, once a bit. The residue is read as the top switch's p gate tsb first falls
 # through 90% of the supply after the sampling edge, before the switch's
 # gates have coupled more than a tenth of their swing into the top nodes:
 # the FIR cell holds the top switch open until the last plates have
@@ -116,6 +116,7 @@ proc differential {rows plus minus time} {
 set half [expr {$vdd / 2.0}]
 set samples [crossings $rows $column(ts) $half fall]
 set clocks [crossings $rows $column(clkc) $half rise]
+set sum_ends [crossings $rows $column(sdone) $half rise]
 set closings [crossings $rows $column(tsb) [expr {0.9 * $vdd}] fall]
 set ts_rises [crossings $rows $column(ts) [expr {0.1 * $vdd}] rise]
 set end_time [lindex $rows end 0]
@@ -123,7 +124,7 @@ set last [expr {$first + $sums - 1}]
 if {[llength $samples] < $last + 1} {
     fail "found [llength $samples] sampling edges, need conversions 0 to $last"
 }
-puts "found [llength $samples] sampling edges, [llength $clocks] comparator clocks and [llength $closings] top-switch closings"
+puts "found [llength $samples] sampling edges, [llength $sum_ends] sum ends, [llength $clocks] comparator clocks and [llength $closings] top-switch closings"
 
 # Times of a list inside an interval
 proc inside {times start stop} {
@@ -142,10 +143,11 @@ for {set k 0} {$k <= $last} {incr k} {
     set inside [inside $clocks $start $stop]
     set track($k) [differential $rows $column(tp) $column(tn) $start]
     if {$k >= $first} {
-        if {[llength $inside] < 1} {
-            fail "conversion $k has no comparator clock after its sampling edge"
+        set ends [inside $sum_ends $start $stop]
+        if {[llength $ends] < 1} {
+            fail "conversion $k has no sdone rise (sum end) after its sampling edge"
         }
-        set sum_time($k) [lindex $inside 0]
+        set sum_time($k) [lindex $ends 0]
     }
     if {$k <= $last - 1} {
         if {$k + 1 >= [llength $samples]} {

@@ -25,11 +25,13 @@ Xbias ibn vcm vdda vss ovelta_bias
 XCREF vref vss cap_cmim w=36.5u l=36.5u
 
 * logic inputs
-Ain [clk rst_n cmpp cmpn valid] [lclk lrstn lcmpp lcmpn lvalid] ovelta_logic_in
+* sdone, the FIR cell's sum handshake, times the sum in place of a comparator
+* firing.
+Ain [clk rst_n cmpp cmpn valid sdone] [lclk lrstn lcmpp lcmpn lvalid lsdone] ovelta_logic_in
 .model ovelta_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 
 * control logic, one input and one output vector
-Actl [lclk lrstn lcmpp lcmpn lvalid]
+Actl [lclk lrstn lcmpp lcmpn lvalid lsdone]
 + [ltrk lconv ldpb5 ldpb4 ldpb3 ldpb2 ldpb1 ldpb0 ldnb5 ldnb4 ldnb3 ldnb2 ldnb1 ldnb0
 + len lts lrst ls1 ls2a ls2b lw1 lw2a lw2b ld4 ld3 ld2 ld1 ld0 ldvalid] ovelta_ctrl
 .model ovelta_ctrl d_cosim simulation="$ROOT/build/rtl/ovelta_ctrl.so" delay=0.8n

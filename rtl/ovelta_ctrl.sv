@@ -1,17 +1,18 @@
 // Ovelta SAR control logic
 
 module ovelta_ctrl (
-    input  logic [4:0]  in,
+    input  logic [5:0]  in,
     output logic [28:0] out
 );
 
   // Unpack inputs
-  logic clk, rst_n, cmp_p, cmp_n, cmp_valid;
-  assign clk       = in[4];
-  assign rst_n     = in[3];
-  assign cmp_p     = in[2];
-  assign cmp_n     = in[1];
-  assign cmp_valid = in[0];
+  logic clk, rst_n, cmp_p, cmp_n, cmp_valid, sdone;
+  assign clk       = in[5];
+  assign rst_n     = in[4];
+  assign cmp_p     = in[3];
+  assign cmp_n     = in[2];
+  assign cmp_valid = in[1];
+  assign sdone     = in[0];
 
   // Use cmp_n alone, since cmp_p is its complement once settled
   logic unused_cmp_p;
@@ -21,14 +22,25 @@ module ovelta_ctrl (
   logic [5:0] dp, dn;
   logic [4:0] dout;
 
+  // Time the conversion by its handshakes
+  // sdone is the FIR cell's sum handshake: it rises a structural delay after
+  // the top switch has opened (the length of the sum) and falls once every
+  // sum switch is open again and the write switch of C1 closes. It pulses
+  // once a cycle, before en arms the comparator clock, and cmp_valid pulses
+  // only while en is high or the comparator finishes a decision, so the two
+  // never overlap and fire carries one pulse for each step: the sum, then
+  // the five decisions.
+  logic fire;
+  assign fire = sdone | cmp_valid;
+
   // Hold conversion registers clear while clk is high
-  // Only clk and cmp_valid edges exist, and cmp_valid only counts while clk
-  // is low: the clk-high half has no comparator activity, so every register
-  // clocked by cmp_valid is held clear or held by its enable there. The
+  // Only clk and fire edges exist, and fire only counts while clk is low:
+  // the clk-high half has no sum and no comparator activity, so every
+  // register clocked by fire is held clear or held by its enable there. The
   // ordering that clk rise needs (write switches open, then OTA reset, then
   // TGs) is made by interlocks in the analog cells, so here all of them move
-  // on that one edge. clk and cmp_valid edges must lie a few ns apart, which
-  // the comparator clock delay of about 20 ns ensures.
+  // on that one edge. clk and fire edges must lie a few ns apart, which the
+  // sum delay and the comparator clock delay of about 20 ns ensure.
 
   // First clk fall after reset
   logic live;
@@ -44,13 +56,14 @@ module ovelta_ctrl (
   assign convert_clear = (clk & live) | ~rst_n;
   assign converting    = live & ~clk;
 
-  // Count decisions since clk fell
-  // Thermometer code: step[k] is set by the k-th cmp_valid rise and saturates
-  // at 6, so later rises change nothing. The first rise ends the sum, the
-  // second to sixth decide bits 5 to 1; the sixth also ends the conversion,
-  // and the FIR cell holds the copy off until the residue has settled.
+  // Count steps since clk fell
+  // Thermometer code: step[k] is set by the k-th fire rise and saturates at
+  // 6, so later rises change nothing. The first rise (sdone) ends the sum,
+  // the second to sixth (the comparator's) decide bits 5 to 1; the sixth also
+  // ends the conversion, and the FIR cell holds the copy off until the
+  // residue has settled.
   logic [6:1] step;
-  always_ff @(posedge cmp_valid or posedge convert_clear)
+  always_ff @(posedge fire or posedge convert_clear)
     if (convert_clear)   step <= '0;
     else if (converting) step <= {step[5:1], 1'b1};
 
@@ -58,9 +71,10 @@ module ovelta_ctrl (
   logic eoc;
   assign eoc = step[5] & ~step[6];
 
-  // Mark valid falls after the first and sixth rise
+  // Mark fire falls after the first and sixth rise
+  // The first fall is sdone's: the sum switches are open.
   logic fall1, fall6;
-  always_ff @(negedge cmp_valid or posedge convert_clear)
+  always_ff @(negedge fire or posedge convert_clear)
     if (convert_clear) begin
       fall1 <= 1'b0;
       fall6 <= 1'b0;
@@ -71,12 +85,12 @@ module ovelta_ctrl (
 
   // Load trial code and decide bits
   // dp and dn are separate registers, so a driver input never sees a decode.
-  // The first trial is loaded at the first rise with the drivers still off.
+  // The first trial is loaded at the sdone rise with the drivers still off.
   // They hold the code through the clk-high half, where the drivers are off
   // and the sampler owns the plates: cleared at the clk rise, they moved the
   // plates while the write switches were still opening, and the kick through
   // the closed top switch added 0.4 to 1 mV to the held deltas.
-  always_ff @(posedge cmp_valid or negedge rst_n)
+  always_ff @(posedge fire or negedge rst_n)
     if (!rst_n) begin
       dp <= '0;
       dn <= '0;
@@ -101,7 +115,7 @@ module ovelta_ctrl (
   // that bit from the comparator, with bits 5 to 2 from dp.
   logic [4:0] code, decided;
   assign decided = {dp[5:2], cmp_n};
-  always_ff @(posedge cmp_valid or negedge rst_n)
+  always_ff @(posedge fire or negedge rst_n)
     if (!rst_n)                  code <= '0;
     else if (converting && eoc) code <= decided;
 
@@ -116,7 +130,7 @@ module ovelta_ctrl (
   logic sum_phase, done, copied, done_clear;
   assign sum_phase  = rst_n & live & ~clk & ~step[1];
   assign done_clear = sum_phase | ~rst_n;
-  always_ff @(posedge cmp_valid or posedge done_clear)
+  always_ff @(posedge fire or posedge done_clear)
     if (done_clear) begin
       done   <= 1'b0;
       copied <= 1'b0;
@@ -136,7 +150,7 @@ module ovelta_ctrl (
   // takes charge low, after clk itself has taken it low.
   logic sel, copying, charge;
   assign charge = rst_n & live & ~clk & step[1];
-  always_ff @(posedge cmp_valid or posedge convert_clear)
+  always_ff @(posedge fire or posedge convert_clear)
     if (convert_clear)           copying <= 1'b0;
     else if (converting && eoc) copying <= ~skip;
 
@@ -203,9 +217,13 @@ module ovelta_ctrl (
   // register cannot glitch them, and sel and the marks only change after
   // ~clk has already opened the sum and write gates. dvalid sees rst_n itself for the same reason: a reset can
   // clear mark and seen together; every other output is one register.
+  // en arms the comparator clock at the sdone fall, with the drivers, so the
+  // decision of bit 5 comes one comparator clock delay after the trial code
+  // is on the plates, as every later decision does after its own code, and
+  // no comparator pulse can meet the sdone pulse.
   assign trk    = ~step[1];
   assign conv   = fall1;
-  assign en     = rst_n & live & ~clk & ~step[6];
+  assign en     = rst_n & live & ~clk & fall1 & ~step[6];
   assign ts     = clk | (fall6 & ~copying) | ~live | ~rst_n;
   assign rst    = ~copying;
   assign s1     = sum_phase & ~empty1;

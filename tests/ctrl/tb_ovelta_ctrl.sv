@@ -10,9 +10,10 @@ module tb_ovelta_ctrl;
   logic cmp_p = 1'b0;
   logic cmp_n = 1'b0;
   logic cmp_valid = 1'b0;
+  logic sdone = 1'b0;
   logic [28:0] out;
 
-  ovelta_ctrl dut (.in({clk, rst_n, cmp_p, cmp_n, cmp_valid}), .out(out));
+  ovelta_ctrl dut (.in({clk, rst_n, cmp_p, cmp_n, cmp_valid, sdone}), .out(out));
 
   // Unpack outputs
   wire       trk    = out[28];
@@ -74,6 +75,32 @@ module tb_ovelta_ctrl;
     t_clk_rise = $realtime;
     clk = 1'b1;
   endtask
+
+  // Sum handshake model (the FIR cell's sdone)
+  // The top switch is open while ts is low and the OTA reset is closed (the
+  // cell closes it for the copy once the reset opens). sdone rises sum_delay
+  // after the top switch opened and falls 0.5 ns after the write command of
+  // C1 is high with every sum command low (the cell's write gate closes only
+  // once the sum switches are open); the top switch closing clears it.
+  real     sum_delay = 15.0;
+  realtime t_top_open = 0.0;
+  logic    sum_timed = 1'b0;
+  wire     top_open = (ts === 1'b0) && (rst === 1'b1);
+  wire     sum_open = (w1 === 1'b1) && !(s1 | s2a | s2b);
+  logic    write_ready;
+  assign #0.5 write_ready = sum_open;
+
+  always @(top_open) begin
+    t_top_open = $realtime;
+    if (!top_open) sum_timed = 1'b0;
+  end
+  always begin
+    wait (top_open);
+    #(sum_delay);
+    if (top_open && $realtime - t_top_open >= sum_delay) sum_timed = 1'b1;
+    wait (!top_open);
+  end
+  always @(sum_timed or write_ready) sdone = sum_timed & ~write_ready;
 
   // Comparator model
   // The input is given in LSB on the 0..32 scale, so the expected code is
@@ -181,7 +208,7 @@ module tb_ovelta_ctrl;
   always @(negedge clk) if (rst_n) begin
     #0.2;
     e_live = 1; e_k = 0; e_done = 0; e_skip = 0;
-    e_ts = 0; e_en = 1; e_dvalid = e_fresh;
+    e_ts = 0; e_en = 0; e_dvalid = e_fresh;
     e_s1 = ~e_empty1;
     e_s2a = ~e_sel & ~e_empty2a;
     e_s2b = e_sel & ~e_empty2b;
@@ -207,6 +234,39 @@ module tb_ovelta_ctrl;
     compare("clk rise");
   end
 
+  // The sdone rise ends the sum and loads the trial code (step 1); its fall
+  // turns the drivers on and arms the comparator clock.
+  always @(posedge sdone) if (rst_n) begin
+    logic high;
+    high = clk;
+    #0.2;
+    if (!e_live || high) begin
+      // Ignore pulses before the first clk fall after reset and with clk high
+    end else begin
+      e_k++;
+      if (e_k == 1) begin
+        e_s1 = 0; e_s2a = 0; e_s2b = 0; e_trk = 0;
+        e_w1 = 1; e_w2a = ~e_sel; e_w2b = e_sel;
+        e_dp = 6'b100000; e_dn = 6'b011111;
+      end
+    end
+    compare(pick(high, "sdone rise with clk high", $sformatf("sdone rise k = %0d", e_k)));
+  end
+
+  always @(negedge sdone) if (rst_n) begin
+    logic high;
+    high = clk;
+    #0.2;
+    if (!e_live || high) begin
+      // Ignore pulses before the first clk fall after reset and with clk high
+    end else if (e_k >= 1) begin
+      e_conv = 1;
+      if (e_k == 1) e_en = 1;
+    end
+    compare(pick(high, "sdone fall with clk high", $sformatf("sdone fall k = %0d", e_k)));
+  end
+
+  // The five comparator rises (steps 2 to 6) decide bits 5 to 1
   always @(posedge cmp_valid) if (rst_n) begin
     logic high, bit_value;
     integer i;
@@ -217,11 +277,7 @@ module tb_ovelta_ctrl;
       // Ignore pulses before the first clk fall after reset and with clk high
     end else begin
       e_k++;
-      if (e_k == 1) begin
-        e_s1 = 0; e_s2a = 0; e_s2b = 0; e_trk = 0;
-        e_w1 = 1; e_w2a = ~e_sel; e_w2b = e_sel;
-        e_dp = 6'b100000; e_dn = 6'b011111;
-      end else if (e_k <= 6) begin
+      if (e_k >= 2 && e_k <= 6) begin
         i = 7 - e_k;
         e_dp[i] = bit_value;
         e_dn[i] = ~bit_value;
@@ -256,7 +312,10 @@ module tb_ovelta_ctrl;
   // Edge times
   realtime t_ts_fall, t_ts_rise, t_sum_rise, t_sum_fall, t_trk_fall, t_trk_rise;
   realtime t_conv_rise, t_conv_fall, t_write_rise, t_write_fall, t_rst_fall, t_rst_rise;
+  realtime t_sdone_rise, t_sdone_fall;
   realtime t_eoc = -1.0;
+  always @(posedge sdone)    t_sdone_rise = $realtime;
+  always @(negedge sdone)    t_sdone_fall = $realtime;
   always @(negedge ts)       t_ts_fall = $realtime;
   always @(posedge ts)       t_ts_rise = $realtime;
   always @(posedge sum_on)   t_sum_rise = $realtime;
@@ -271,9 +330,10 @@ module tb_ovelta_ctrl;
   always @(posedge rst)      t_rst_rise = $realtime;
 
   // Count comparator rises since clk fell
+  // Five decisions: the fifth rise ends the conversion.
   always @(posedge cmp_valid) if (clk === 1'b0) begin
     k_now++;
-    if (k_now == 6) t_eoc = $realtime;
+    if (k_now == 5) t_eoc = $realtime;
   end
 
   // Hold outputs through the clk high half
@@ -284,7 +344,8 @@ module tb_ovelta_ctrl;
     check($realtime == t_clk_rise, "outputs change in the clk high half only at clk rise");
 
   always @(posedge en) if (checking) begin
-    check(clk === 1'b0 && $realtime == t_clk_fall, "en rises only at clk fall");
+    check(clk === 1'b0 && $realtime == t_sdone_fall && conv && !trk,
+          "en rises only at the sdone fall, with the drivers on and the TGs open");
   end
 
   // Check dvalid timing against dout
@@ -329,26 +390,32 @@ module tb_ovelta_ctrl;
     #0.1 check(!sum_on && t_sum_fall <= t_trk_fall, "TGs open only once the sum has ended");
   end
 
+  always @(negedge sum_on) begin
+    #0.05 check(clk === 1'b1 || !rst_n || (t_sdone_rise == t_sum_fall && k_now == 0),
+                "the sum ends at the sdone rise, before any comparator rise");
+  end
+
   always @(posedge conv) begin
     #0.1 check(!trk && t_trk_fall < t_conv_rise, "drivers turn on at an event after the TGs opened");
+    check(t_sdone_fall == t_conv_rise && !sdone, "drivers turn on at the sdone fall");
   end
 
   // Check the charge and copy window
-  // The write switches close as the sum ends, at the first comparator rise,
-  // and hold the caps on the OTA outputs through the conversion; the OTA
-  // reset opens at the sixth rise; both return at clk rise, with the TGs
-  // and drivers.
+  // The write switches close as the sum ends, at the sdone rise, and hold the
+  // caps on the OTA outputs through the conversion; the OTA reset opens at
+  // the fifth comparator rise; both return at clk rise, with the TGs and
+  // drivers.
   always @(posedge write_on) begin
     #0.05;
-    check(clk === 1'b0 && k_now == 1 && t_sum_fall <= t_write_rise && !sum_on,
-          "write switches close only at the first comparator rise, once the sum has ended");
+    check(clk === 1'b0 && k_now == 0 && t_sdone_rise == t_write_rise && t_sum_fall <= t_write_rise && !sum_on,
+          "write switches close only at the sdone rise, once the sum has ended");
     check(w1 && (w2a ^ w2b), "C1 and one C2 half charged together");
     check(rst, "OTA reset still closed while the write caps charge");
   end
 
   always @(negedge rst) if (rst_n) begin
     #0.05 check(write_on && clk === 1'b0 && t_eoc == t_rst_fall && t_write_rise < t_rst_fall,
-                "OTA reset released only at the sixth comparator rise, with the write caps on");
+                "OTA reset released only at the fifth comparator rise, with the write caps on");
   end
 
   always @(posedge rst) if (rst_n) begin
@@ -554,7 +621,7 @@ module tb_ovelta_ctrl;
     run_cycle(0.3, 1);
     run_cycle(6.5, 1);
     run_cycle(8.5, 1);
-    cmp_delay = 123.0;  // the sixth rise comes 6 ns after the clk rise
+    cmp_delay = 144.9;  // the fifth rise comes 6 ns after the clk rise
     run_cycle(17.5, 0);
     cmp_delay = 20.0;
     run_cycle(18.5, 1);

@@ -21,9 +21,12 @@ proc run_taps {arguments {environment {}}} {
 # Conversion k samples at (k + 0.25) us. Its dictionary gives the track
 # level, the step of its sum, its residue, the sums made (s1, half a or b or
 # none) and the held deltas d1 and d2 at its sampling edge; d2 sits on the
-# summed half and the other half holds 0.3 V. Kickbacks of 5 mV follow each
-# comparator clock and the drivers move the top nodes after the sum and
-# after each decision; the residue settles 5 ns after the last clock, the
+# summed half and the other half holds 0.3 V. sdone rises 18 ns after the
+# sampling edge (key sdone 0 leaves it out), the sum commands fall 1 ns
+# later and the trial code then moves the top nodes by 30 mV before the first
+# comparator clock. Kickbacks of 5 mV follow each comparator clock and the
+# drivers move the top nodes after each decision; the residue settles 5 ns
+# after the last clock, the
 # top switch's p gate tsb falls 10 ns later and the copy then pulls the top
 # nodes 20 mV below the track level, and they go to the next track level at
 # the sampling edge, so only the right instants read the right values.
@@ -34,7 +37,7 @@ proc write_taps {path conversions {vdd 1.2}} {
     set points {}
     set count [llength $conversions]
     set next_track [dict get [lindex $conversions 0] track]
-    lappend points [list 0.0 $next_track $vdd 0 $vdd 0 0 0 0 0 0.3]
+    lappend points [list 0.0 $next_track $vdd 0 $vdd 0 0 0 0 0 0.3 0]
     for {set k 0} {$k < $count} {incr k} {
         set item [lindex $conversions $k]
         set track [dict get $item track]
@@ -48,20 +51,28 @@ proc write_taps {path conversions {vdd 1.2}} {
         set d2 [dict get $item d2]
         set da [expr {$half eq "b" ? 0.3 : $d2}]
         set db [expr {$half eq "b" ? $d2 : 0.3}]
-        set clocks [expr {[dict exists $item clocks] ? [dict get $item clocks] : 6}]
+        set clocks [expr {[dict exists $item clocks] ? [dict get $item clocks] : 5}]
+        set done [expr {![dict exists $item sdone] || [dict get $item sdone] ? $vdd : 0}]
         set closing [expr {[dict exists $item closing] ? [dict get $item closing] : "late"}]
         set base [expr {($k + 0.25) * 1e-6}]
         set n 1e-9
         set sum [expr {$track + $step}]
-        # time vd ts clkc closed s1 s2a s2b d1 da db, relative times in ns
+        # time vd ts clkc closed s1 s2a s2b d1 da db sdone, relative times in
+        # ns; the sum ends at the sdone rise, before the trial code moves vd
+        set trial [expr {$sum + 0.03}]
         set timeline [list \
-            -100 $track $vdd 0 $vdd 0 0 0 $d1 $da $db \
-            -0.05 $track $vdd 0 $vdd 0 0 0 $d1 $da $db \
-            0.05 $track 0 0 0 $s1 $sa $sb $d1 $da $db \
-            2 $track 0 0 0 $s1 $sa $sb $d1 $da $db \
-            4 $sum 0 0 0 $s1 $sa $sb $d1 $da $db]
+            -100 $track $vdd 0 $vdd 0 0 0 $d1 $da $db 0 \
+            -0.05 $track $vdd 0 $vdd 0 0 0 $d1 $da $db 0 \
+            0.05 $track 0 0 0 $s1 $sa $sb $d1 $da $db 0 \
+            2 $track 0 0 0 $s1 $sa $sb $d1 $da $db 0 \
+            4 $sum 0 0 0 $s1 $sa $sb $d1 $da $db 0 \
+            17.95 $sum 0 0 0 $s1 $sa $sb $d1 $da $db 0 \
+            18.05 $sum 0 0 0 $s1 $sa $sb $d1 $da $db $done \
+            18.95 $sum 0 0 0 $s1 $sa $sb $d1 $da $db $done \
+            19.05 $sum 0 0 0 0 0 0 $d1 $da $db $done \
+            19.5 $trial 0 0 0 0 0 0 $d1 $da $db 0]
         set time 20.0
-        set previous $sum
+        set previous $trial
         for {set c 1} {$c <= $clocks} {incr c} {
             if {$c == $clocks} {
                 set level [expr {$track + $residue}]
@@ -69,25 +80,21 @@ proc write_taps {path conversions {vdd 1.2}} {
                 set level [expr {$track + 0.05 * $c + 0.01}]
             }
             if {$c == $clocks && $closing eq "early"} {
-                lappend timeline [expr {$time - 5.05}] $previous 0 0 0 0 0 0 $d1 $da $db
-                lappend timeline [expr {$time - 4.95}] $previous 0 0 $vdd 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time - 5.05}] $previous 0 0 0 0 0 0 $d1 $da $db 0
+                lappend timeline [expr {$time - 4.95}] $previous 0 0 $vdd 0 0 0 $d1 $da $db 0
             }
             set closed [expr {$c == $clocks && $closing eq "early" ? $vdd : 0}]
-            set on1 [expr {$c == 1 ? $s1 : 0}]
-            set ona [expr {$c == 1 ? $sa : 0}]
-            set onb [expr {$c == 1 ? $sb : 0}]
-            lappend timeline [expr {$time - 0.05}] $previous 0 0 $closed $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 0.05}] $previous 0 $vdd $closed $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 1}] [expr {$previous + 0.005}] 0 $vdd $closed $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 2}] $previous 0 0 $closed $on1 $ona $onb $d1 $da $db
-            lappend timeline [expr {$time + 3}] $previous 0 0 $closed 0 0 0 $d1 $da $db
-            lappend timeline [expr {$time + 5}] $level 0 0 $closed 0 0 0 $d1 $da $db
+            lappend timeline [expr {$time - 0.05}] $previous 0 0 $closed 0 0 0 $d1 $da $db 0
+            lappend timeline [expr {$time + 0.05}] $previous 0 $vdd $closed 0 0 0 $d1 $da $db 0
+            lappend timeline [expr {$time + 1}] [expr {$previous + 0.005}] 0 $vdd $closed 0 0 0 $d1 $da $db 0
+            lappend timeline [expr {$time + 2}] $previous 0 0 $closed 0 0 0 $d1 $da $db 0
+            lappend timeline [expr {$time + 5}] $level 0 0 $closed 0 0 0 $d1 $da $db 0
             set previous $level
             if {$c == $clocks && $closing eq "late"} {
                 set copied [expr {$track - 0.02}]
-                lappend timeline [expr {$time + 14.95}] $level 0 0 0 0 0 0 $d1 $da $db
-                lappend timeline [expr {$time + 15.05}] $level 0 0 $vdd 0 0 0 $d1 $da $db
-                lappend timeline [expr {$time + 17}] $copied 0 0 $vdd 0 0 0 $d1 $da $db
+                lappend timeline [expr {$time + 14.95}] $level 0 0 0 0 0 0 $d1 $da $db 0
+                lappend timeline [expr {$time + 15.05}] $level 0 0 $vdd 0 0 0 $d1 $da $db 0
+                lappend timeline [expr {$time + 17}] $copied 0 0 $vdd 0 0 0 $d1 $da $db 0
                 set previous $copied
             }
             set time [expr {$time + 30}]
@@ -105,19 +112,19 @@ proc write_taps {path conversions {vdd 1.2}} {
             set next_track $track
             lassign [list $d1 $da $db] nd1 nda ndb
         }
-        lappend timeline 250 $previous 0 0 $closed 0 0 0 $d1 $da $db
-        lappend timeline 260 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb
-        lappend timeline 749.95 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb
-        lappend timeline 750.05 $next_track $vdd 0 $closed 0 0 0 $nd1 $nda $ndb
-        lappend timeline 750.25 $next_track $vdd 0 $vdd 0 0 0 $nd1 $nda $ndb
-        foreach {relative vd ts clkc closedx s1 sa sb d1x dax dbx} $timeline {
-            lappend points [list [expr {$base + $relative * $n}] $vd $ts $clkc $closedx $s1 $sa $sb $d1x $dax $dbx]
+        lappend timeline 250 $previous 0 0 $closed 0 0 0 $d1 $da $db 0
+        lappend timeline 260 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb 0
+        lappend timeline 749.95 $next_track 0 0 $closed 0 0 0 $nd1 $nda $ndb 0
+        lappend timeline 750.05 $next_track $vdd 0 $closed 0 0 0 $nd1 $nda $ndb 0
+        lappend timeline 750.25 $next_track $vdd 0 $vdd 0 0 0 $nd1 $nda $ndb 0
+        foreach {relative vd ts clkc closedx s1 sa sb d1x dax dbx sdone} $timeline {
+            lappend points [list [expr {$base + $relative * $n}] $vd $ts $clkc $closedx $s1 $sa $sb $d1x $dax $dbx $sdone]
         }
     }
     set channel [open $path w]
-    puts $channel " time v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b) v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an) v(xadc.xfir.c2bp) v(xadc.xfir.c2bn)"
+    puts $channel " time v(xadc.tp) v(xadc.tn) v(xadc.ts) v(xadc.clkc) v(xadc.xfir.tsb) v(xadc.s1) v(xadc.s2a) v(xadc.s2b) v(xadc.xfir.c1p) v(xadc.xfir.c1n) v(xadc.xfir.c2ap) v(xadc.xfir.c2an) v(xadc.xfir.c2bp) v(xadc.xfir.c2bn) v(xadc.sdone)"
     foreach point $points {
-        lassign $point time vd ts clkc closed s1 sa sb d1 da db
+        lassign $point time vd ts clkc closed s1 sa sb d1 da db sdone
         set line [format " %.12e %.12e %.12e" $time [expr {0.5 + $vd / 2}] [expr {0.5 - $vd / 2}]]
         foreach value [list $ts $clkc [expr {$vdd - $closed}] $s1 $sa $sb] {
             append line [format " %.12e" $value]
@@ -125,6 +132,7 @@ proc write_taps {path conversions {vdd 1.2}} {
         foreach delta [list $d1 $da $db] {
             append line [format " %.12e %.12e" [expr {0.6 + $delta / 2}] [expr {0.6 - $delta / 2}]]
         }
+        append line [format " %.12e" $sdone]
         puts $channel $line
     }
     close $channel
@@ -333,6 +341,8 @@ set path [variant twice.dat [string map {v(xadc.xfir.c1n) v(xadc.tn)} $text]]
 expect_failure "column named twice" [list --file $path {*}$good] {} "columns for tn"
 set path [variant no_tsb.dat [string map {v(xadc.xfir.tsb) v(xadc.xfir.tsx)} $text]]
 expect_failure "no top-switch gate column" [list --file $path {*}$good] {} "columns for tsb"
+set path [variant no_sdone.dat [string map {v(xadc.sdone) v(xadc.sdonx)} $text]]
+expect_failure "no sum handshake column" [list --file $path {*}$good] {} "columns for sdone"
 set lines [split [string trimright $text \n] \n]
 set path [variant backwards.dat [join [concat [lrange $lines 0 3] [list [lindex $lines 5] [lindex $lines 4]] [lrange $lines 6 end]] \n]]
 expect_failure "time goes back" [list --file $path {*}$good] {} "back in time"
@@ -350,6 +360,7 @@ expect_bad_conversion "no C2 half summed" 3 half none no_c2.dat "expected C1 and
 expect_bad_conversion "both C2 halves summed" 3 half ab both_c2.dat "expected C1 and one C2 half"
 expect_bad_conversion "C1 not summed" 4 s1 0 no_c1.dat "expected C1 and one C2 half"
 expect_bad_conversion "conversion without a comparator clock" 1 clocks 0 no_clock_in_conversion.dat "no comparator clock"
+expect_bad_conversion "sum without an sdone rise" 3 sdone 0 no_sdone.dat "no sdone rise"
 expect_bad_conversion "top switch never closes" 2 closing none no_closing.dat "no top-switch closing"
 expect_bad_conversion "top switch closes before the last decision" 2 closing early early_closing.dat "before its last comparator clock"
 set path [file join $scratch zero.dat]
