@@ -29,7 +29,9 @@ module ovelta_ctrl (
   // once a cycle, before en arms the comparator clock, and cmp_valid pulses
   // only while en is high or the comparator finishes a decision, so the two
   // never overlap and fire carries one pulse for each step: the sum, then
-  // the five decisions.
+  // the five decisions. Where the clk rise or a reset cuts a conversion
+  // short, sdone can pulse briefly as ts and the write commands move
+  // together; clk or rst_n then holds every register that fire clocks.
   logic fire;
   assign fire = sdone | cmp_valid;
 

@@ -81,7 +81,10 @@ module tb_ovelta_ctrl;
   // cell closes it for the copy once the reset opens). sdone rises sum_delay
   // after the top switch opened and falls 0.5 ns after the write command of
   // C1 is high with every sum command low (the cell's write gate closes only
-  // once the sum switches are open); the top switch closing clears it.
+  // once the sum switches are open); the top switch closing clears it 1 ns
+  // later. Where the clk rise or a reset cuts a conversion short, ts and w1
+  // move together and sdone pulses for 0.5 ns, as the cell's NOR can: the
+  // logic must ignore that pulse.
   real     sum_delay = 15.0;
   realtime t_top_open = 0.0;
   logic    sum_timed = 1'b0;
@@ -92,7 +95,7 @@ module tb_ovelta_ctrl;
 
   always @(top_open) begin
     t_top_open = $realtime;
-    if (!top_open) sum_timed = 1'b0;
+    if (!top_open) sum_timed <= #1.0 1'b0;
   end
   always begin
     wait (top_open);
