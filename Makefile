@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ovelta.toml
 
-.PHONY: all rtl layout layout-png test test-ctrl test-codes test-cputime test-taps test-fir-ratios signoff sim-tt cdac-draws crossings ota-study clean
+.PHONY: all rtl layout layout-png test test-ctrl test-codes test-cputime test-taps test-fir-ratios signoff sim-tt cdac-draws copy-parts crossings ota-study clean
 
 all: rtl layout
 
@@ -66,10 +66,18 @@ cdac-draws:
 		echo "$$run"; grep -E '^(c|dev)_[pn][0-5]_' $$run/run.log || exit 1; \
 	done
 
+# static and settling parts of the copy error at the three corners, outside
+# CI: the normal run again and a long-cycle run (benches/copy_parts.sp)
+copy-parts:
+	$(SIGNOFF) sim benches/copy_parts.toml copy_parts --corner tt,slow,fast -j 3 --out build/copy-parts
+	for corner in tt slow fast; do \
+		echo "copy_parts at $$corner"; grep -E '^(static|settle)_pct = ' build/copy-parts/spec/copy_parts/$$corner/run.log || exit 1; \
+	done
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := crossings/ovelta_crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := comp copy ota_loop startup order
+CROSSING_BENCHES := comp copy copy_parts ota_loop startup order
 
 crossings:
 	mkdir -p build/crossings

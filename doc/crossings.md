@@ -15,6 +15,11 @@ ss_bcs (no operating point, gmin and source stepping failed); commit
 there (doc/design_failures.md, 'ota_loop operating point at ss with bcs
 passives').
 
+On commit 3e74663 the copy bench printed static_pct and settle_pct itself;
+`make crossings` now takes them from the copy_parts bench
+(`benches/copy_parts.sp`), which runs the copy bench's normal run and its
+long-cycle run outside CI.
+
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
 | ss_cold | ss | 1.08 V | 0 C | wcs |
