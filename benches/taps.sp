@@ -25,6 +25,8 @@ Ovelta taps: top-node step of each sum against the residues
 * checks the conversions after that reset: conversion 0 samples at 6.25 us.
 .param trst2=5.1u toff=5u
 .include converter.inc
+* a precision bench: the converter's drives with gear at chgtol 1e-15
+.options method=gear reltol=1e-4 chgtol=1e-15 abstol=1e-12 vntol=1e-6
 
 * inputs for residues of alternating sign
 * Conversion 0 samples the centre of code 16 (0.5 LSB), so its residue is

@@ -29,13 +29,12 @@ XCW1 ramp vss cparasitic c=0.5f
 * threshold. An inverter sensing the ramp handed a slow node of a few fF
 * straight to the fast clock chain: ready flipped inside one long solver
 * step along with the clock gate, the comparator's regeneration and valid,
-* and the Newton solve of that step ran into NaN (doc/design_failures.md,
-* 'Transient stops with timestep too small'). On 30 fF ready's charge lies
-* above the solver's charge tolerance, so its rise limits the step before
-* the clock gate trips, and its rise of about 50 mV/ns at slow spreads the
-* NAND3's edge over a few steps. Ready charges only while armed, so the
-* stage draws no static current; charging the unit costs about 0.2 uW at
-* six firings a cycle.
+* and the Newton solve of that step ran into NaN at the default chgtol
+* (doc/design_failures.md, 'Transient stops with timestep too small'). On
+* 30 fF, charged by one weak device, ready rises over several steps and
+* holds a charge that the truncation test sees. Ready charges only while
+* armed, so the stage draws no static current; charging the unit costs
+* C V^2 f, about 0.2 uW at five firings a cycle.
 XT1 ready ramp vdda vdda sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ weak and long: a slow, current-limited rise
 XT3 ready armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ clears ready at once when disarmed
 XCr ready vss cap_cmim w=4.4u l=4.4u   $ 30 fF, one FIR unit
