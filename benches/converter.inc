@@ -15,14 +15,15 @@
 * point of a latch-filled circuit with floating switch nodes does not
 * converge. rshunt (1 Tohm, under 1 uV a cycle on the top nodes) ties the
 * floating switch nodes. These decks judge code counts, timing and power,
-* so they take chgtol 1e-14 (the default), abstol 100 pA and vntol 10 uV
-* (far below an LSB's 31 mV and the uA currents that the power row reads);
-* gear and reltol 1e-4 stay, since the trapezoidal rule, and reltol 1e-3
-* with gear, let the steps along the comparator clock's slow ready node grow
-* until one spans the clock chain, and whole dc runs stopped (design
-* failures, 'Cost of a conversion cycle', attempts 15 to 24). The tap check
-* includes this file and restates the precise setting after it.
-.options method=gear reltol=1e-4 chgtol=1e-14 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* so they take reltol 1e-3, abstol 100 pA and vntol 10 uV (far below an
+* LSB's 31 mV and the uA currents that the power row reads), with gear and
+* chgtol 1e-15, and their tran lines limit the step to 1 ns: without that
+* limit, the trapezoidal rule, chgtol 1e-14 or reltol 1e-3 let the steps
+* along the comparator clock's slow ready node grow to the 2 ns limit until
+* one spans the clock chain, and whole dc runs stopped (design failures,
+* 'Cost of a conversion cycle', attempts 15 to 25). The tap check includes
+* this file and restates the precise setting after it.
+.options method=gear reltol=1e-3 chgtol=1e-15 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 * supplies and reference
 VDDA vdda 0 {vdd}

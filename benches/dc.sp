@@ -15,7 +15,7 @@ VINN inns 0 0.25
 .control
 set num_threads=1
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xadc.tp) v(xadc.tn)
-tran 1n 105.5u 0 2n uic
+tran 1n 105.5u 0 1n uic
 let topdiff = (v(xadc.tp) - v(xadc.tn)) * 1000
 meas tran top_mean_mv avg topdiff from=4.25u to=104.25u
 echo "top_mean_mv = $&top_mean_mv"

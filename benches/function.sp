@@ -13,7 +13,7 @@ VINN inns 0 PWL(0 0.055 16.75u 0.055 16.76u 0.945)
 .control
 set num_threads=1
 save v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 34.5u 0 2n uic
+tran 1n 34.5u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -14,7 +14,7 @@ VINN inns 0 SIN(0.5 -0.4456 5k)
 .control
 set num_threads=1
 save i(VDDA) i(VREFS) v(vdda) v(vrefs)
-tran 1n 15u 0 2n uic
+tran 1n 15u 0 1n uic
 let p_supply = -i(VDDA)*v(vdda)
 let p_reference = -i(VREFS)*v(vrefs)
 meas tran p_a avg p_supply from=5u to=15u

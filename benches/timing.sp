@@ -17,7 +17,7 @@ VINN inns 0 PWL(0 0.5 2.75u 0.5 2.76u 0.46875 4.75u 0.46875 4.76u 0.59375
 .control
 set num_threads=1
 save v(clk) v(xadc.bp0) v(vdda) v(vrefs)
-tran 0.5n 9u 0 2n uic
+tran 0.5n 9u 0 1n uic
 let worst = 0
 let settled = mean(v(vrefs)) - 1m
 let level = mean(v(vdda))/2

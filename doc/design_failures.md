@@ -91,6 +91,22 @@ converter (signoff/ovelta.toml [spice] and benches/converter.inc). Looser
 settings brought the stops back even with chgtol 1e-15 (reltol 1e-3 at
 3.4 us at slow; trtol 7 with reltol 1e-4 at 74.3 us), so they stay out.
 The setting costs about 1.5 times the CPU of a cycle (see below).
+Where the stops came from (30 us dc deck at slow, mismatch sample 1, gear,
+reltol 1e-4, default chgtol: 'timestep too small' at 9.316 us, as before;
+`save all` from 50 ns before): the sarclk's ramp falls in 1.3 to 2 ns
+steps, its sense inverter's output ready (about 3 fF) grows from 8 to
+410 mV over those steps, and the next step spans ready's edge, the NAND3,
+the comparator clock and the regeneration at once. Second fix: ready is no
+longer an inverter's output but the sense PMOS's current integrated on a
+30 fF MIM unit (ovelta_sarclk), a node whose charge the truncation test
+sees and which rises over several steps. The same deck then ran through
+30 us at slow on both samples with the default chgtol (gear, reltol 1e-4)
+and with reltol 1e-3 at chgtol 1e-15, both stopping settings before, with
+the same codes (mean 23.52 and 23.56). With trap in place of gear, whole runs
+stopped again at the default chgtol and at reltol 1e-3, the same way, and
+gear at reltol 1e-3 stopped a 104-cycle dc run at tt; the code-count decks
+take gear at reltol 1e-4 with the default chgtol (attempts 15 to 24 under
+'Cost of a conversion cycle').
 
 The first suspect was a perfectly balanced first comparison: when no tap is
 summed (after reset or a skipped copy) both top nodes sit at exactly the
@@ -246,6 +262,50 @@ each: within CI's 120 minutes, still nine times the 6 s budget. The first
 comparator firing, which only times the sum, is the one left that a delay
 element could replace; it takes about 750 of some 4,450 points a cycle, but
 a delay there needs its own handshake with the logic.
+
+Attempts on the tree of commit 14a5ec9, on the same 4.5 us tt deck
+(72,990 iterations on 286 PSP devices, 20.88 million device evaluations,
+17,634 accepted and 6,231 rejected points, codes 2, 2, 2); the precise
+setting is gear, reltol 1e-4, chgtol 1e-15:
+
+| # | change | iterations x devices | evaluations | codes | whole runs |
+|---|---|---|---|---|---|
+| 15 | method trap, precise tolerances | 56,519 x 286 | 0.774 | same | 30 us dc decks at slow and fast, both samples, ran through |
+| 16 | sarclk: ready integrated on a 30 fF MIM unit (see 'Transient stops'), precise setting | 73,160 x 285 | 0.999 | same | 30 us dc at slow, both samples, ran through with gear at the default chgtol, and at reltol 1e-3 with chgtol 1e-15 |
+| 17 | 16 with trap and the default chgtol (1e-14) | 37,275 x 285 | 0.509 | same | |
+| 18 | 17 with reltol 1e-3 | NaN stop at 1.309 us | | | not kept |
+| 19 | FIR sum handshake sdone (a starved delay in the FIR cell, five firings a cycle), precise setting | 69,257 x 291 | 0.965 | same | |
+| 19 | the same with the setting of 17 | 35,980 x 291 | 0.502 | same | 104-cycle dc: fast sample 1 stopped at 16.297 us, slow sample 2 at 15.329 us; not kept |
+| 20 | 19 with 17's setting, abstol 1e-10 and vntol 1e-5 | 34,119 x 291 | 0.476 | same | 104-cycle dc at slow and fast, both samples: all four stopped (slow 32.360 and 23.355 us, fast 38.324 and 11.308 us); not kept |
+| 21 | 19 with trap, chgtol 1e-15, precise reltol; with abstol 1e-10 and vntol 1e-5 | 53,636 and 50,429 x 291 | 0.748, 0.703 | same | not run whole |
+| 22 | 19 with gear, chgtol 1e-14, reltol 1e-4, abstol 1e-10, vntol 1e-5 | 41,372 x 291 | 0.577 | same | 104-cycle dc at slow and fast, both samples, ran through: err_pct 0 and 0.094% at slow, 0.063 and 0.125% at fast; at tt, sample 2, in the CI run of commit 96c0315: 'timestep too small' at 21.325 us, 75 ns after a sampling edge; the run was stopped there; not kept |
+| 23 | 19 with trap, chgtol 1e-15, reltol 1e-3, abstol 1e-10, vntol 1e-5 | 28,984 x 291 | 0.404 | same | 104-cycle dc at slow and fast, both samples: all four stopped (slow 39.306 and 38.304 us, fast 4.283 and 17.323 us); not kept |
+| 24 | 19 with gear, chgtol 1e-15, reltol 1e-3, abstol 1e-10, vntol 1e-5 | 35,206 x 291 | 0.491 | same | 104-cycle dc at tt, sample 1, in the CI run of commit c6cca3b: 'timestep too small' at 18.366 us, 116 ns after a sampling edge; the run was stopped there; not kept |
+| 25 | 24 with the step limited to 1 ns (tran tmax) | 38,641 x 291 | 0.539 | same | 104-cycle dc at tt, slow and fast, both samples, ran through: err_pct 0 and 0.094% at tt and at slow, 0.063 and 0.094% at fast (screen runs, 2026-12-24) |
+| 26 | 23 with the step limited to 1 ns (trap, reltol 1e-3) | 32,221 x 291 | 0.449 | same | 104-cycle dc at every corner, both samples: tt sample 2 stopped at 13.289 us and fast sample 2 at 10.296 us; the other four were stopped there; not kept |
+| 27 | 24 with the step limited to 1.5 ns | 36,427 x 291 | 0.508 | same | not run whole |
+
+The stops of attempts 18 to 23 fall 58 to 110 ns after a sampling edge,
+where they fell before attempt 16; in attempt 20 (`save all` before one
+stop) the steps along the sarclk's ready node, rising
+at about 90 mV/ns, grow to 1.6 to 2 ns until one spans the NAND3, the
+comparator clock and the regeneration, and that Newton solve runs into
+NaN. Where trap stopped at chgtol 1e-14, gear at the same tolerances ran
+through (attempts 20 and 22); at reltol 1e-3 gear stopped too, at tt
+(attempt 24), in the same place; why the steps grow longer there was not
+traced further. A
+5 ns step limit in place of attempt 20's abstol and vntol gave 34,160
+iterations with fewer accepted points (6,991 against 8,104), longer steps
+along the slow ramps that the stops came from, and a 1 ns limit on
+attempt 20 gave 37,511 (0.523); neither was kept. Attempt 19 takes the
+first comparator firing, which only timed the sum, out of each cycle
+(4,129 against 4,452 accepted points a steady cycle at the precise
+setting); the order bench prints the sdone margins at every corner.
+Kept: attempts 16, 19 and 24. The code-count decks (benches/converter.inc:
+dc, function, function_tt, power, timing) take gear, reltol 1e-3, chgtol
+1e-15, abstol 1e-10 and vntol 1e-5; the tap check restates the precise
+setting after including the file, and the copy and the block benches keep
+it. SIDE_BY_SIDE
 
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
