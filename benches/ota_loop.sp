@@ -193,6 +193,10 @@ LCM_copy xo_copy.cmfb xo_copy.pb 1e12
 * bias at ibn 0.24, pg 0.85, vcm 0.49 V) made it fail at ss with bcs
 * passives (NaN from the first gmin step, trouble at ibn_copy), where the
 * bias runs at ibn 0.305, pg 0.668, vcm 0.542 V (doc/design_failures.md).
+* The solve starts with gmin stepping (noopiter): the plain Newton solve
+* from zero ran into NaN at tt once the FIR cell had its sdone gates, with
+* the same operating point otherwise (doc/design_failures.md).
+.options noopiter
 
 * gate holds of the whole reset loop runs (no DC through them)
 CGN_track_p xo_track.ngp 0 {ghold}

@@ -233,16 +233,21 @@ says so and the item stands in ``signoff/pending``.
      - Whole-converter runs stopped with 'timestep too small' at slow and
        fast (a NaN restart after a long step across a clock edge).
      - serious
-     - chgtol 1e-15 with reltol 1e-4 in every deck that simulates the
-       converter; no looser setting.
+     - chgtol 1e-15 in every deck that simulates the converter, and the
+       sarclk's ready node integrated on a 30 fF MIM unit; the code-count
+       decks take reltol 1e-3 with the step limited to 1 ns, the precision
+       benches reltol 1e-4 (settings that stopped whole runs are recorded
+       in ``doc/design_failures.md``).
      - Rows function and dc_mean at every corner, dc_mean on both seeds.
    * - 23
      - The converter deck cost 17 to 19 s of CPU a cycle, about 27 s with the
        solver fix, against 6 s.
      - serious
-     - Fewer devices and points only: the FIR's gate logic rebuilt, non-locked
-       decks shortened; a cycle still costs about 45 s at tt and 56 s at
-       slow and fast on this machine (eight attempts recorded in
+     - Fewer devices and points: leaner drives and drivers, five comparator
+       firings a cycle (the FIR times its own sum), non-locked decks
+       shortened, and the code-count decks' looser setting (row 22) take
+       the device evaluations of a short tt deck to 0.54 of those of
+       commit 14a5ec9, still above the budget (27 attempts recorded in
        ``doc/design_failures.md``).
      - ``cpu_s_per_cycle`` printed by the staircase run in CI; the CI time
        in the README; ``signoff/pending`` (cpu_per_cycle).

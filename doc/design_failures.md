@@ -104,9 +104,10 @@ sees and which rises over several steps. The same deck then ran through
 and with reltol 1e-3 at chgtol 1e-15, both stopping settings before, with
 the same codes (mean 23.52 and 23.56). With trap in place of gear, whole runs
 stopped again at the default chgtol and at reltol 1e-3, the same way, and
-gear at reltol 1e-3 stopped a 104-cycle dc run at tt; the code-count decks
-take gear at reltol 1e-4 with the default chgtol (attempts 15 to 24 under
-'Cost of a conversion cycle').
+gear stopped 104-cycle dc runs at tt with chgtol 1e-14 or with reltol
+1e-3; the code-count decks take gear at reltol 1e-3 and chgtol 1e-15 with
+the step limited to 1 ns (attempts 15 to 27 under 'Cost of a conversion
+cycle').
 
 The first suspect was a perfectly balanced first comparison: when no tap is
 summed (after reset or a skipped copy) both top nodes sit at exactly the
@@ -285,15 +286,16 @@ setting is gear, reltol 1e-4, chgtol 1e-15:
 | 26 | 23 with the step limited to 1 ns (trap, reltol 1e-3) | 32,221 x 291 | 0.449 | same | 104-cycle dc at every corner, both samples: tt sample 2 stopped at 13.289 us and fast sample 2 at 10.296 us; the other four were stopped there; not kept |
 | 27 | 24 with the step limited to 1.5 ns | 36,427 x 291 | 0.508 | same | not run whole |
 
-The stops of attempts 18 to 23 fall 58 to 110 ns after a sampling edge,
-where they fell before attempt 16; in attempt 20 (`save all` before one
+The stops of attempts 18 to 24 fall 58 to 116 ns after a sampling edge,
+where they fell before attempt 16 (those of attempt 26, 39 and 46 ns after
+one, at the first firing); in attempt 20 (`save all` before one
 stop) the steps along the sarclk's ready node, rising
 at about 90 mV/ns, grow to 1.6 to 2 ns until one spans the NAND3, the
 comparator clock and the regeneration, and that Newton solve runs into
 NaN. Where trap stopped at chgtol 1e-14, gear at the same tolerances ran
-through (attempts 20 and 22); at reltol 1e-3 gear stopped too, at tt
-(attempt 24), in the same place; why the steps grow longer there was not
-traced further. A
+through at slow and fast (attempts 20 and 22), but stopped at tt, as it did
+at reltol 1e-3 (attempt 24); why the steps grow longer there was not traced
+further. A
 5 ns step limit in place of attempt 20's abstol and vntol gave 34,160
 iterations with fewer accepted points (6,991 against 8,104), longer steps
 along the slow ramps that the stops came from, and a 1 ns limit on
@@ -301,11 +303,14 @@ attempt 20 gave 37,511 (0.523); neither was kept. Attempt 19 takes the
 first comparator firing, which only timed the sum, out of each cycle
 (4,129 against 4,452 accepted points a steady cycle at the precise
 setting); the order bench prints the sdone margins at every corner.
-Kept: attempts 16, 19 and 24. The code-count decks (benches/converter.inc:
+The steps that end in a stop are those that grow to the 2 ns limit along
+the ready ramp, so attempt 25 limits them to 1 ns; with gear that took
+every whole dc run through, with trap it did not (attempt 26).
+Kept: attempts 16, 19 and 25. The code-count decks (benches/converter.inc:
 dc, function, function_tt, power, timing) take gear, reltol 1e-3, chgtol
-1e-15, abstol 1e-10 and vntol 1e-5; the tap check restates the precise
-setting after including the file, and the copy and the block benches keep
-it. SIDE_BY_SIDE
+1e-15, abstol 1e-10 and vntol 1e-5 with the step limited to 1 ns in their
+tran lines; the tap check restates the precise setting after including the
+file, and the copy and the block benches keep it. SIDE_BY_SIDE
 
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
@@ -525,6 +530,21 @@ reads 90.4, 93.2 and 90.2 deg, 121.9, 119.0 and 124.9 deg and 61.6, 77.8
 and 58.3 deg at tt, slow and fast, the figures of the CI run of e4f89ab,
 and `make crossings` on commit 3e74663 completed all 20 runs
 (doc/crossings.md).
+
+## ota_loop operating point after the FIR's sdone gates
+Once the FIR cell had its sum handshake (the starved sdib delay and the
+sdone NOR, commit 572c442), ota_loop at tt found no operating point: NaN
+in the plain Newton solve from zero, then dynamic and true gmin stepping,
+source stepping and the transient operating point failed, and most ac
+runs after it failed the same way (CI runs of commits c6cca3b and 6063c9c,
+stopped). Slow and fast solved. Removing either half of the handshake, or
+the delay NMOS at 2 um instead of 10 um, let the same deck solve, so the
+circuit's operating point is not in doubt; the plain solve's first steps
+are. Fix, in the bench: `.options noopiter`, so the solve starts with
+gmin stepping. ota_loop then reads 90.40, 93.28 and 90.10 deg, 122.05,
+119.16 and 125.05 deg and 60.82, 77.84 and 57.40 deg at tt, slow and fast,
+the tt figures equal to four digits to those of the tree of commit 14a5ec9
+(`signoff sim signoff/ovelta.toml ota_loop`). CROSSINGS_NOTE
 
 ## Gain at ff 85 C 1.08 V
 The loaded gain at ff 85 C 1.08 V is 53.6 dB (ota_loop): the
