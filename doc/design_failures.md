@@ -282,7 +282,7 @@ setting is gear, reltol 1e-4, chgtol 1e-15:
 | 22 | 19 with gear, chgtol 1e-14, reltol 1e-4, abstol 1e-10, vntol 1e-5 | 41,372 x 291 | 0.577 | same | 104-cycle dc at slow and fast, both samples, ran through: err_pct 0 and 0.094% at slow, 0.063 and 0.125% at fast; at tt, sample 2, in the CI run of commit 96c0315: 'timestep too small' at 21.325 us, 75 ns after a sampling edge; the run was stopped there; not kept |
 | 23 | 19 with trap, chgtol 1e-15, reltol 1e-3, abstol 1e-10, vntol 1e-5 | 28,984 x 291 | 0.404 | same | 104-cycle dc at slow and fast, both samples: all four stopped (slow 39.306 and 38.304 us, fast 4.283 and 17.323 us); not kept |
 | 24 | 19 with gear, chgtol 1e-15, reltol 1e-3, abstol 1e-10, vntol 1e-5 | 35,206 x 291 | 0.491 | same | 104-cycle dc at tt, sample 1, in the CI run of commit c6cca3b: 'timestep too small' at 18.366 us, 116 ns after a sampling edge; the run was stopped there; not kept |
-| 25 | 24 with the step limited to 1 ns (tran tmax) | 38,641 x 291 | 0.539 | same | 104-cycle dc at tt, slow and fast, both samples, ran through: err_pct 0 and 0.094% at tt and at slow, 0.063 and 0.094% at fast (screen runs, 2026-12-24) |
+| 25 | 24 with the step limited to 1 ns (tran tmax) | 38,641 x 291 | 0.539 | same | 104-cycle dc at tt, slow and fast, both samples, ran through: err_pct 0 and 0.094% at tt and at slow, 0.063 and 0.094% at fast (screen runs, 2026-12-24); every converter deck at every corner and on both samples ran through in the CI run of commit 3d35c8a |
 | 26 | 23 with the step limited to 1 ns (trap, reltol 1e-3) | 32,221 x 291 | 0.449 | same | 104-cycle dc at every corner, both samples: tt sample 2 stopped at 13.289 us and fast sample 2 at 10.296 us; the other four were stopped there; not kept |
 | 27 | 24 with the step limited to 1.5 ns | 36,427 x 291 | 0.508 | same | not run whole |
 
@@ -292,11 +292,10 @@ one, at the first firing); in attempt 20 (`save all` before one
 stop) the steps along the sarclk's ready node, rising
 at about 90 mV/ns, grow to 1.6 to 2 ns until one spans the NAND3, the
 comparator clock and the regeneration, and that Newton solve runs into
-NaN. Where trap stopped at chgtol 1e-14, gear at the same tolerances ran
-through at slow and fast (attempts 20 and 22), but stopped at tt, as it did
-at reltol 1e-3 (attempt 24); why the steps grow longer there was not traced
-further. A
-5 ns step limit in place of attempt 20's abstol and vntol gave 34,160
+NaN. Where trap stopped at chgtol 1e-14 (attempt 20), gear at the same
+tolerances (attempt 22) ran through at slow and fast but stopped at tt, as
+gear at reltol 1e-3 did (attempt 24); why the steps grow longer there was
+not traced further. A 5 ns step limit in place of attempt 20's abstol and vntol gave 34,160
 iterations with fewer accepted points (6,991 against 8,104), longer steps
 along the slow ramps that the stops came from, and a 1 ns limit on
 attempt 20 gave 37,511 (0.523); neither was kept. Attempt 19 takes the
@@ -310,7 +309,23 @@ Kept: attempts 16, 19 and 25. The code-count decks (benches/converter.inc:
 dc, function, function_tt, power, timing) take gear, reltol 1e-3, chgtol
 1e-15, abstol 1e-10 and vntol 1e-5 with the step limited to 1 ns in their
 tran lines; the tap check restates the precise setting after including the
-file, and the copy and the block benches keep it. SIDE_BY_SIDE
+file, and the copy and the block benches keep it.
+Side by side on this machine, the 4.5 us tt deck of the tree of commit
+3d35c8a (attempts 16, 19 and 25) took 49.8 s of transient analysis
+against 97.3 s on the tree of commit 14a5ec9 (0.511 of the CPU) and
+38,641 against 72,990 iterations (0.539 of the device evaluations), with
+the same codes. The CI run of commit 3d35c8a read 12.1 s a cycle at tt
+(2.68 million device evaluations) and took 32 minutes and 208 minutes of
+CPU, its dc decks 1,241 to 1,280 s each (2,557 to 2,735 s in the run of
+commit 923b90a). Short of half and of the 6 s budget, the cost stays in
+signoff/pending (cpu_per_cycle).
+The whole 61.5 us staircase on the tree of commit 3d35c8a at the precise
+setting (run outside CI) took 1,025,557 iterations against the CI's
+566,810 (0.553). The codes of the two agree for ten conversions; at the
+eleventh they read 1 and 2, and the loop carries the different residue
+into later decisions (as in attempt 5), so the level means move by one
+code in eight at three of the five levels: function_tt reads 0.234% at the
+precise setting and 0.469% at the kept one (limit 1%).
 
 ## Copy error far above 3%
 The first cut's copy read 15.2% at tt, 19.6% at slow and 18.5% at fast: its
@@ -544,7 +559,11 @@ are. Fix, in the bench: `.options noopiter`, so the solve starts with
 gmin stepping. ota_loop then reads 90.40, 93.28 and 90.10 deg, 122.05,
 119.16 and 125.05 deg and 60.82, 77.84 and 57.40 deg at tt, slow and fast,
 the tt figures equal to four digits to those of the tree of commit 14a5ec9
-(`signoff sim signoff/ovelta.toml ota_loop`). CROSSINGS_NOTE
+(`signoff sim signoff/ovelta.toml ota_loop`).
+It solved at the four crossings too (`signoff sim
+crossings/ovelta_crossings.toml ota_loop` on commit 3d35c8a, ss_cold,
+ff_hot_low, ss_bcs and ff_wcs): pm 93.3, 90.7, 95.4 and 90.2 deg, reset
+77.8, 60.2, 84.6 and 58.2 deg, within 1 deg of doc/crossings.md.
 
 ## Gain at ff 85 C 1.08 V
 The loaded gain at ff 85 C 1.08 V is 53.6 dB (ota_loop): the
