@@ -21,7 +21,7 @@
 * limit, the trapezoidal rule, chgtol 1e-14 or reltol 1e-3 let the steps
 * along the comparator clock's slow ready node grow to the 2 ns limit until
 * one spans the clock chain, and whole dc runs stopped (design failures,
-* 'Cost of a conversion cycle', attempts 15 to 25). The tap check includes
+* 'Cost of a conversion cycle', attempts 15 to 27). The tap check includes
 * this file and restates the precise setting after it.
 .options method=gear reltol=1e-3 chgtol=1e-15 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
