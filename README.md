@@ -130,7 +130,10 @@ evaluations of commit 14a5ec9 and 0.511 of its CPU, run side by side, with
 the same codes; on the whole staircase function_tt reads 0.469%, where the
 precise setting reads 0.234% (the loop takes another path from the
 eleventh conversion; run outside CI on commit 3d35c8a). CI took 32 minutes
-and 208 CPU minutes here, so at least 104 minutes on 2 cores. The cost
+and 208 CPU minutes here; a later clean-clone run of commit 94bb5ea, with
+the same figures, took 40 minutes and 265 CPU minutes (user 264.6, sys
+0.8). On 2 cores that is 104 to 133 minutes at least, so CI may pass its
+120 on a slow machine. The cost
 stands in `signoff/pending` (`doc/design_failures.md`, 'Cost of a
 conversion cycle', 27 attempts).
 
