@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/ovelta.toml
 
-.PHONY: all rtl layout layout-png test test-ctrl test-codes test-cputime test-taps test-fir-ratios signoff sim-tt cdac-draws copy-parts crossings ota-study clean
+.PHONY: all rtl layout layout-png test test-ctrl test-codes test-cputime test-taps test-fir-ratios test-copyfit signoff sim-tt cdac-draws copy-parts crossings ota-study clean
 
 all: rtl layout
 
@@ -35,8 +35,8 @@ layout-png: $(LAYOUTS)
 		klayout -zz -rd gds=$$gds -rd png=doc/$$(basename $$gds .gds)_layout.png -r layout/png.py || exit 1; \
 	done
 
-# own tests: control sequence and the measurements of codes, CPU and taps
-test: test-ctrl test-codes test-cputime test-taps test-fir-ratios
+# own tests: control sequence and the measurements of codes, CPU, taps and the copy's line
+test: test-ctrl test-codes test-cputime test-taps test-fir-ratios test-copyfit
 
 test-ctrl:
 	mkdir -p build/tests
@@ -54,6 +54,9 @@ test-taps:
 
 test-fir-ratios:
 	tclsh tests/fir_ratios/test_fir_ratios.tcl
+
+test-copyfit:
+	tclsh tests/copyfit/test_copyfit.tcl
 
 # whole sign-off, every corner
 signoff: rtl

@@ -8,7 +8,10 @@ Ovelta copy: residue copy error on the write caps
 * prints its gain, held delta / (8 r), on C1 and C2 (tags: p/m sign,
 * q = 0.25 LSB, h = 0.5 LSB, x = 0.5 LSB + 12 mV, 1/2 first/second order);
 * err_pct is the worst over all of them, hold_pct the worst change of the
-* delta from the end of the copy to the held read. copy_parts.sp (make
+* delta from the end of the copy to the held read. Each held delta is also
+* written with its residue to copy_points.txt, where benches/copyfit.tcl
+* fits the copy of each cap as a line, held = 8 g r + o, for the rows on the
+* mismatch samples. copy_parts.sp (make
 * copy-parts, outside CI) splits the error into static and settling parts.
 
 .include copy.inc
@@ -26,6 +29,8 @@ let hold = 0
 * order of the tags; the copy is read at its end, 9.749 us + k us, and held,
 * 9.998 us + k us
 compose rs values 0.015625 (-0.015625) 0.03125 (-0.03125) 0.04325 (-0.04325) (-0.015625) 0.015625 (-0.03125) 0.03125 (-0.04325) 0.04325
+* each held delta with its residue, for the line fit of benches/copyfit.tcl
+echo "cap r held_v" > copy_points.txt
 let k = 0
 foreach tag pq1 mq1 ph1 mh1 px1 mx1 mq2 pq2 mh2 ph2 mx2 px2
   let want = 8*rs[k]
@@ -59,6 +64,9 @@ foreach tag pq1 mq1 ph1 mh1 px1 mx1 mq2 pq2 mh2 ph2 mx2 px2
   end
   echo "gain_c1_$tag = $&gain_c1"
   echo "gain_c2_$tag = $&gain_c2"
+  let r = rs[k]
+  echo "c1 $&r $&h1" >> copy_points.txt
+  echo "c2 $&r $&h2" >> copy_points.txt
   let k = k + 1
 end
 echo "err_pct = $&err"

@@ -14,9 +14,10 @@ FIR capacitor ratios, small signal
 * Prints each capacitor in fF and the ratios C1/C_F, C2a/C_F and C2b/C_F of
 * each side, with ratio_err_pct, the largest distance of the six ratios from
 * the schematic's at tt. On the schematic (--schematic) this deck reads
-* C1/C_F 3.1935 and C2/C_F 1.5917 at tt, 3.1888 and 1.5869 at slow, 3.1996
-* and 1.5979 at fast, the switches' junctions included, so the schematic
-* itself reads up to 0.2% at slow and fast.
+* C1/C_F 3.2237 and C2/C_F 1.6039 at tt, 3.2196 and 1.5997 at slow, 3.2291
+* and 1.6094 at fast, the switches' junctions (as the kit computes them for
+* the drawn fingers) included, so the schematic itself reads up to 0.34% at
+* fast.
 
 .param vb=0.5
 VDD vdda 0 {vdd}
@@ -105,12 +106,12 @@ let r2a_p = c2a_p / cf_p
 let r2a_n = c2a_n / cf_n
 let r2b_p = c2b_p / cf_p
 let r2b_n = c2b_n / cf_n
-let e1 = abs(r1_p / 3.1935 - 1)
-let e2 = abs(r1_n / 3.1935 - 1)
-let e3 = abs(r2a_p / 1.5917 - 1)
-let e4 = abs(r2a_n / 1.5917 - 1)
-let e5 = abs(r2b_p / 1.5917 - 1)
-let e6 = abs(r2b_n / 1.5917 - 1)
+let e1 = abs(r1_p / 3.2237 - 1)
+let e2 = abs(r1_n / 3.2237 - 1)
+let e3 = abs(r2a_p / 1.6039 - 1)
+let e4 = abs(r2a_n / 1.6039 - 1)
+let e5 = abs(r2b_p / 1.6039 - 1)
+let e6 = abs(r2b_n / 1.6039 - 1)
 * largest and smallest of two: (a + b +- |a - b|) / 2
 let m12 = (e1 + e2 + abs(e1 - e2)) / 2
 let m34 = (e3 + e4 + abs(e3 - e4)) / 2

@@ -13,8 +13,8 @@ source [file join [file dirname [info script]] wavetable.tcl]
 set c2 0.99475
 set c1 [expr {2.0 * $c2}]
 set unit_top 32.8
-set unit_c1 11.85
-set unit_c2 5.75
+set unit_c1 11.99
+set unit_c2 5.82
 
 # Read options
 set options [dict create]

@@ -7,6 +7,16 @@
 * sdone times the sum for the logic: it rises a fixed delay after the top
 * switch has opened and falls once every sum switch is open again and the
 * write switch of C1 closes.
+* Fingers as drawn: w is the total width and ng the finger count (the kit's
+* PSP subcircuit). The 3 um NMOS halves of the top and sum switches are two
+* fingers of 1.5 um, their 6 um PMOS halves two of 3 um, and the 2 um PMOS
+* halves of the reset and write switches two of 1 um. The model works out
+* the junctions for the fingers and puts the drain (first node) on the shared
+* middle diffusion, with w z2/2 of area against w z1 on the two outer source
+* diffusions: the drain is the top node or the output, whose capacitance is
+* large or driven, and the written nodes and the virtual grounds keep the
+* outer diffusions, about the junction of the one-finger switch before.
+* Every other device is one finger with its own as, ad, ps and pd.
 .subckt ovelta_fir tp tn vgp vgn outp outn ts rst s1 s2a s2b w1 w2a w2b son sdone vdda vss
 
 * reset-off level rsti, high some 10 ns after the reset's n gate is low
@@ -121,10 +131,10 @@ XPw2b3 w2bg w2bb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.
 XNw2b3 w2bg w2bb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * P side
-XTSp tp tsg vgp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ TG: mid-rail at slow needs both halves, about 10 kOhm
-XTSPp tp tsb vgp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XTSp tp tsg vgp vss sg13_lv_nmos w=3u l=0.13u ng=2 $ TG: mid-rail at slow needs both halves, about 10 kOhm
+XTSPp tp tsb vgp vdda sg13_lv_pmos w=6u l=0.13u ng=2
 XRSp vgp rstg outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRSPp vgp rstn outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSPp outp rstn vgp vdda sg13_lv_pmos w=2u l=0.13u ng=2
 * C_F, 3.81 units, top plate on the virtual ground: 4 units drawn 4.8% small
 * (the last one 4.4 x 3.555 um) so that the copy gain, which the OTA's finite
 * gain and settling hold at 0.93 to 0.98 of C_dac/C_F over the corners,
@@ -133,9 +143,12 @@ XCFp00 vgp outp cap_cmim w=4.4u l=4.4u
 XCFp01 vgp outp cap_cmim w=4.4u l=4.4u
 XCFp02 vgp outp cap_cmim w=4.4u l=4.4u
 XCFp03 vgp outp cap_cmim w=4.4u l=3.555u
-* C1, 11.85 units (11 and one of 4.4 x 3.745 um): the architecture's 12.5
+* C1, 11.99 units (11 and one of 4.4 x 4.355 um): the architecture's 12.5
 * scaled with the trimmed C_F's copy gain and the schematic's top-node load
-* so that the taps run reads c1 = 1.9895 between the corners
+* so that the taps run reads c1 = 1.9895 between the corners; 11.85 units
+* until the devices were drawn with their fingers, which lowered the copy
+* gain at slow against tt and fast, so C1 and C2 rose 1.2% to centre the
+* taps between slow and fast (taps bench at the three corners)
 XC1p00 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p01 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p02 c1p vss cap_cmim w=4.4u l=4.4u
@@ -147,41 +160,42 @@ XC1p07 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p08 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p09 c1p vss cap_cmim w=4.4u l=4.4u
 XC1p10 c1p vss cap_cmim w=4.4u l=4.4u
-XC1pP c1p vss cap_cmim w=4.4u l=3.745u
-* C2a and C2b, 5.75 units each (5 and one of 4.4 x 3.285 um), set from the
-* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim)
+XC1pP c1p vss cap_cmim w=4.4u l=4.355u
+* C2a and C2b, 5.82 units each (5 and one of 4.4 x 3.59 um), set from the
+* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim,
+* 5.75 before the fingers)
 XCAp00 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp01 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp02 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp03 c2ap vss cap_cmim w=4.4u l=4.4u
 XCAp04 c2ap vss cap_cmim w=4.4u l=4.4u
-XCApP c2ap vss cap_cmim w=4.4u l=3.285u
+XCApP c2ap vss cap_cmim w=4.4u l=3.59u
 XCBp00 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp01 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp02 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp03 c2bp vss cap_cmim w=4.4u l=4.4u
 XCBp04 c2bp vss cap_cmim w=4.4u l=4.4u
-XCBpP c2bp vss cap_cmim w=4.4u l=3.285u
+XCBpP c2bp vss cap_cmim w=4.4u l=3.59u
 * write switches
 XWc1Np c1p w1g outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc1Pp c1p w1b outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc1Pp outp w1b c1p vdda sg13_lv_pmos w=2u l=0.13u ng=2
 XWc2aNp c2ap w2ag outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc2aPp c2ap w2ab outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2aPp outp w2ab c2ap vdda sg13_lv_pmos w=2u l=0.13u ng=2
 XWc2bNp c2bp w2bg outp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc2bPp c2bp w2bb outp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2bPp outp w2bb c2bp vdda sg13_lv_pmos w=2u l=0.13u ng=2
 * sum switches: C1 crosses to the other top node, C2 stays
-XS1p c1p s1g tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
-XS1pP c1p s1gb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XSAp c2ap s2ag tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSApP c2ap s2agb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XSBp c2bp s2bg tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSBpP c2bp s2bgb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XS1p tn s1g c1p vss sg13_lv_nmos w=3u l=0.13u ng=2 $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
+XS1pP tn s1gb c1p vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XSAp tp s2ag c2ap vss sg13_lv_nmos w=3u l=0.13u ng=2
+XSApP tp s2agb c2ap vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XSBp tp s2bg c2bp vss sg13_lv_nmos w=3u l=0.13u ng=2
+XSBpP tp s2bgb c2bp vdda sg13_lv_pmos w=6u l=0.13u ng=2
 
 * N side
-XTSn tn tsg vgn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ TG: mid-rail at slow needs both halves, about 10 kOhm
-XTSPn tn tsb vgn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XTSn tn tsg vgn vss sg13_lv_nmos w=3u l=0.13u ng=2 $ TG: mid-rail at slow needs both halves, about 10 kOhm
+XTSPn tn tsb vgn vdda sg13_lv_pmos w=6u l=0.13u ng=2
 XRSn vgn rstg outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRSPn vgn rstn outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSPn outn rstn vgn vdda sg13_lv_pmos w=2u l=0.13u ng=2
 * C_F, 3.81 units, top plate on the virtual ground: 4 units drawn 4.8% small
 * (the last one 4.4 x 3.555 um) so that the copy gain, which the OTA's finite
 * gain and settling hold at 0.93 to 0.98 of C_dac/C_F over the corners,
@@ -190,9 +204,12 @@ XCFn00 vgn outn cap_cmim w=4.4u l=4.4u
 XCFn01 vgn outn cap_cmim w=4.4u l=4.4u
 XCFn02 vgn outn cap_cmim w=4.4u l=4.4u
 XCFn03 vgn outn cap_cmim w=4.4u l=3.555u
-* C1, 11.85 units (11 and one of 4.4 x 3.745 um): the architecture's 12.5
+* C1, 11.99 units (11 and one of 4.4 x 4.355 um): the architecture's 12.5
 * scaled with the trimmed C_F's copy gain and the schematic's top-node load
-* so that the taps run reads c1 = 1.9895 between the corners
+* so that the taps run reads c1 = 1.9895 between the corners; 11.85 units
+* until the devices were drawn with their fingers, which lowered the copy
+* gain at slow against tt and fast, so C1 and C2 rose 1.2% to centre the
+* taps between slow and fast (taps bench at the three corners)
 XC1n00 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n01 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n02 c1n vss cap_cmim w=4.4u l=4.4u
@@ -204,35 +221,36 @@ XC1n07 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n08 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n09 c1n vss cap_cmim w=4.4u l=4.4u
 XC1n10 c1n vss cap_cmim w=4.4u l=4.4u
-XC1nP c1n vss cap_cmim w=4.4u l=3.745u
-* C2a and C2b, 5.75 units each (5 and one of 4.4 x 3.285 um), set from the
-* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim)
+XC1nP c1n vss cap_cmim w=4.4u l=4.355u
+* C2a and C2b, 5.82 units each (5 and one of 4.4 x 3.59 um), set from the
+* taps run as C1 (c2 = 0.99475; the architecture's 6.25 before the trim,
+* 5.75 before the fingers)
 XCAn00 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn01 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn02 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn03 c2an vss cap_cmim w=4.4u l=4.4u
 XCAn04 c2an vss cap_cmim w=4.4u l=4.4u
-XCAnP c2an vss cap_cmim w=4.4u l=3.285u
+XCAnP c2an vss cap_cmim w=4.4u l=3.59u
 XCBn00 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn01 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn02 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn03 c2bn vss cap_cmim w=4.4u l=4.4u
 XCBn04 c2bn vss cap_cmim w=4.4u l=4.4u
-XCBnP c2bn vss cap_cmim w=4.4u l=3.285u
+XCBnP c2bn vss cap_cmim w=4.4u l=3.59u
 * write switches
 XWc1Nn c1n w1g outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc1Pn c1n w1b outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc1Pn outn w1b c1n vdda sg13_lv_pmos w=2u l=0.13u ng=2
 XWc2aNn c2an w2ag outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc2aPn c2an w2ab outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2aPn outn w2ab c2an vdda sg13_lv_pmos w=2u l=0.13u ng=2
 XWc2bNn c2bn w2bg outn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWc2bPn c2bn w2bb outn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWc2bPn outn w2bb c2bn vdda sg13_lv_pmos w=2u l=0.13u ng=2
 * sum switches: C1 crosses to the other top node, C2 stays
-XS1n c1n s1g tp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
-XS1nP c1n s1gb tp vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XSAn c2an s2ag tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSAnP c2an s2agb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XSBn c2bn s2bg tn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSBnP c2bn s2bgb tn vdda sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XS1n tp s1g c1n vss sg13_lv_nmos w=3u l=0.13u ng=2 $ C1 of this side to the other top node; 10 kOhm settles the sum in 15 ns at slow
+XS1nP tp s1gb c1n vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XSAn tn s2ag c2an vss sg13_lv_nmos w=3u l=0.13u ng=2
+XSAnP tn s2agb c2an vdda sg13_lv_pmos w=6u l=0.13u ng=2
+XSBn tn s2bg c2bn vss sg13_lv_nmos w=3u l=0.13u ng=2
+XSBnP tn s2bgb c2bn vdda sg13_lv_pmos w=6u l=0.13u ng=2
 
 * sum handshake sdone (devices at the end of the cell, so the mismatch draws
 * of the devices above stay as they were)

@@ -11,10 +11,16 @@
 * offset cancels as in the first cut. CMFB: the tail gate sits on pb while
 * rst is high; in the copy two sensing capacitors hold the output common
 * mode at its reset level.
-* Headroom (V_DS or V_SD, slow / ff 85 C 1.08 V, at the reset level from
+* Fingers: the wide devices take w as the total width and ng fingers of at
+* most 5 um, as the layout draws them (tail and PMOS inputs 4, cascodes and
+* NMOS inputs 2, even counts for the interleaved pairs); their junctions are
+* left to the kit model, which computes them for the fingers. With the
+* kit's PSP a narrow finger carries more current per um than a wide one,
+* so the mirror ratios and replica levels below are set for these fingers.
+* Headroom (V_DS or V_SD, slow / fast corner, at the reset level from
 * ota_loop; the output swings about +-0.2 V across the cascodes) in the
-* comment of each stacked device. Current (whole cell, ota_loop): 2.80 uA
-* slow, 4.41 uA tt, 7.23 uA fast, 6.31 uA at ff 85 C 1.08 V.
+* comment of each stacked device. Current (whole cell, ota_loop): 2.78 uA
+* slow, 4.49 uA tt, 7.38 uA fast.
 .subckt ovelta_ota vgp vgn outp outn rst vcm ibn vdda vss
 
 * buffer rst: rstb = not rst, rsth = rst
@@ -24,12 +30,13 @@ XI2N rsth rstb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XI2P rsth rstb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias: 100 nA branches mirrored from ibn (200 nA on 1u/2u); the tail's
-* branch 116 nA, which puts the cell at the 4.5 uA budget at tt for the most
-* gm at slow
-XB1 pb ibn vss vss sg13_lv_nmos w=0.58u l=2u as=0.197p ad=0.197p ps=1.74u pd=1.74u
+* branch 96 nA, which with the four-finger tail (about 41 times its
+* reference) puts the cell at the 4.5 uA budget at tt (0.58 um, 116 nA, gave
+* 5.2 uA once the tail had its fingers)
+XB1 pb ibn vss vss sg13_lv_nmos w=0.48u l=2u as=0.163p ad=0.163p ps=1.64u pd=1.64u
 XB2 vbp ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB3 vbpc ibn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* tail reference diode, 1/36 of the tail
+* tail reference diode, one 0.5 um finger (1/36 of the tail by width)
 XDT pb pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * PMOS input gate level: V_SG of the input plus about 0.13 V of tail drop
 XDP vbp vbp vdda vdda sg13_lv_pmos w=0.3u l=2.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -38,27 +45,31 @@ XDPC vbpc vbpc vdda vdda sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u 
 * NMOS branches fed from pb
 XB4 vbn pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XB5 vbnc pb vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* NMOS input replica, 1/18 of one input (same density at 100 nA)
-XDN vbn vbn vss vss sg13_lv_nmos w=0.56u l=1u as=0.19p ad=0.19p ps=1.8u pd=1.8u
-* NMOS cascode gate: V_GS of the cascode plus about 0.15 V
-XDNC vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* NMOS input gate level: the replica is narrower than 1/18 of an input, as
+* the input's 5 um fingers carry more per um than one 10 um finger; the copy
+* error at slow reads 3.5% with 0.56 um, 2.6% with 0.45 um, 2.1% with 0.38 um
+XDN vbn vbn vss vss sg13_lv_nmos w=0.38u l=1u as=0.129p ad=0.129p ps=1.44u pd=1.44u
+* NMOS cascode gate: V_GS of the cascode plus about 0.15 V (6 um long left
+* the NMOS inputs 0.11 V at slow once the cascodes had two fingers)
+XDNC vbnc vbnc vss vss sg13_lv_nmos w=0.15u l=9u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* shared PMOS tail, 3.7 uA at tt (36 times its reference), gate driven by the CMFB
-XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ V_SD 0.11 / 0.16 (common mode only)
+* shared PMOS tail, 4.0 uA at tt in four fingers, gate driven by the CMFB
+XMT sp cmfb vdda vdda sg13_lv_pmos w=18u l=1u ng=4 $ V_SD 0.12 / 0.17 (common mode only)
 
 * P side stack
 * The NMOS cascodes are 3 um long: their source node's pole sets the reset
 * loop's phase margin with the top node detached (4 um gave 37.7 deg at fast,
-* 3 um gives 53.3), and 2 um left ota_loop without an operating point at slow.
-XPIp pdp pgp sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.16
-XPCp outp vbpc pdp vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.33 / 0.28 at reset, 0.13 / 0.08 at -0.2 V
-XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.14 / 0.15
+* 3 um gave 53.3, both with one-finger devices), and 2 um left ota_loop
+* without an operating point at slow.
+XPIp pdp pgp sp vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ V_SD 0.08 / 0.17; 4 um fingers, 20 um read 0.2 dB less gain
+XPCp outp vbpc pdp vdda sg13_lv_pmos w=8u l=1u ng=2 $ V_SD 0.40 / 0.53 at reset, 0.20 / 0.33 at +0.2 V
+XNCp outp vbnc ndp vss sg13_lv_nmos w=8u l=3u ng=2 $ V_DS 0.35 / 0.27 at reset, 0.15 / 0.07 at -0.2 V
+XNIp ndp ngp vss vss sg13_lv_nmos w=10u l=1u ng=2 $ V_DS 0.13 / 0.18
 * N side stack
-XPIn pdn pgn sp vdda sg13_lv_pmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ V_SD 0.09 / 0.16
-XPCn outn vbpc pdn vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_SD 0.41 / 0.33 at reset, 0.21 / 0.13 at +0.2 V
-XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ V_DS 0.33 / 0.28 at reset, 0.13 / 0.08 at -0.2 V
-XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ V_DS 0.14 / 0.15
+XPIn pdn pgn sp vdda sg13_lv_pmos w=16u l=0.5u ng=4 $ V_SD 0.08 / 0.17; 4 um fingers, 20 um read 0.2 dB less gain
+XPCn outn vbpc pdn vdda sg13_lv_pmos w=8u l=1u ng=2 $ V_SD 0.40 / 0.53 at reset, 0.20 / 0.33 at +0.2 V
+XNCn outn vbnc ndn vss sg13_lv_nmos w=8u l=3u ng=2 $ V_DS 0.35 / 0.27 at reset, 0.15 / 0.07 at -0.2 V
+XNIn ndn ngn vss vss sg13_lv_nmos w=10u l=1u ng=2 $ V_DS 0.13 / 0.18
 
 * coupling capacitors from the virtual grounds, about 180 fF each
 XCNp vgp ngp cap_cmim w=11u l=11u

@@ -17,19 +17,22 @@ XBN1 trks trkd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XCD trks vss cap_cmim w=3u l=3u $ 14 fF delay load
 XBP2 trkb trks vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBN2 trkb trks vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBP3 trkg trkb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBP3 trkg trkb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 $ two 2 um fingers
 XBN3 trkg trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gate wiring across both sides
 XCW1 trkg vss cparasitic c=8f
 XCW2 trkb vss cparasitic c=8f
 
 * P side, 16/8/4/2/1 units and the residue unit
-XN5P bp5 trkg inp vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XP5P bp5 trkb inp vdda sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XN4P bp4 trkg inp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP4P bp4 trkb inp vdda sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Devices of 4 um and more are drawn as fingers of 2 um (ng, w the total),
+* so that the model takes their currents and junctions as drawn; the
+* kit computes the junction areas of the fingers where none are given.
+XN5P bp5 trkg inp vss sg13_lv_nmos w=8u l=0.13u ng=4
+XP5P bp5 trkb inp vdda sg13_lv_pmos w=16u l=0.13u ng=8
+XN4P bp4 trkg inp vss sg13_lv_nmos w=4u l=0.13u ng=2
+XP4P bp4 trkb inp vdda sg13_lv_pmos w=8u l=0.13u ng=4
 XN3P bp3 trkg inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP3P bp3 trkb inp vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP3P bp3 trkb inp vdda sg13_lv_pmos w=4u l=0.13u ng=2
 XN2P bp2 trkg inp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2P bp2 trkb inp vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN1P bp1 trkg inp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -38,12 +41,12 @@ XN0P bp0 trkg inp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 XP0P bp0 trkb inp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * N side, mirrored
-XN5N bn5 trkg inn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XP5N bn5 trkb inn vdda sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XN4N bn4 trkg inn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP4N bn4 trkb inn vdda sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XN5N bn5 trkg inn vss sg13_lv_nmos w=8u l=0.13u ng=4
+XP5N bn5 trkb inn vdda sg13_lv_pmos w=16u l=0.13u ng=8
+XN4N bn4 trkg inn vss sg13_lv_nmos w=4u l=0.13u ng=2
+XP4N bn4 trkb inn vdda sg13_lv_pmos w=8u l=0.13u ng=4
 XN3N bn3 trkg inn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP3N bn3 trkb inn vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP3N bn3 trkb inn vdda sg13_lv_pmos w=4u l=0.13u ng=2
 XN2N bn2 trkg inn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP2N bn2 trkb inn vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XN1N bn1 trkg inn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

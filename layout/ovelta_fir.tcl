@@ -399,9 +399,9 @@ proc unitlist {nfull lastl top bottom} {
 }
 set caps [dict create \
     CFp  [unitlist 3 3.555 vgp outp]  CFn  [unitlist 3 3.555 vgn outn] \
-    C1p  [unitlist 11 3.745 c1p vss]  C1n  [unitlist 11 3.745 c1n vss] \
-    C2ap [unitlist 5 3.285 c2ap vss]  C2an [unitlist 5 3.285 c2an vss] \
-    C2bp [unitlist 5 3.285 c2bp vss]  C2bn [unitlist 5 3.285 c2bn vss] ]
+    C1p  [unitlist 11 4.355 c1p vss]  C1n  [unitlist 11 4.355 c1n vss] \
+    C2ap [unitlist 5 3.59 c2ap vss]  C2an [unitlist 5 3.59 c2an vss] \
+    C2bp [unitlist 5 3.59 c2bp vss]  C2bn [unitlist 5 3.59 c2bn vss] ]
 set ncol 8
 set nrowc 7
 # pairs of each capacitor: its trimmed unit with a full one, then full pairs

@@ -128,11 +128,11 @@ set p {sg13_lv_pmos}
 set nrow [list \
     "$n 0.15 0.13 1 rstb rst vss" \
     "$n 0.15 0.13 1 rsth rstb vss" \
-    "$n 0.58 2 1 pb ibn vss" \
+    "$n 0.48 2 1 pb ibn vss" \
     "$n 0.5 2 1 vbp ibn vss" \
     "$n 0.5 2 1 vbpc ibn vss" \
-    "$n 0.56 1 1 vbn vbn vss" \
-    "$n 0.15 6 1 vbnc vbnc vss" \
+    "$n 0.38 1 1 vbn vbn vss" \
+    "$n 0.15 9 1 vbnc vbnc vss" \
     "$n 0.3 0.13 1 fap rsth outp" \
     "$n 0.3 0.13 1 fap rstb vcm" \
     "$n 0.3 0.13 1 fbp rsth ngp" \
@@ -179,16 +179,16 @@ set prow [list \
     "$p 4 1 1 outn vbpc pdn" \
     "$p 4 1 1 outp vbpc pdp" \
     "$p 4 1 1 vdda vdda vdda" \
-    "$p 5 0.5 1 vdda vdda vdda" \
-    "$p 5 0.5 1 pdp pgp sp" \
-    "$p 5 0.5 1 pdn pgn sp" \
-    "$p 5 0.5 1 pdn pgn sp" \
-    "$p 5 0.5 1 pdp pgp sp" \
-    "$p 5 0.5 1 pdp pgp sp" \
-    "$p 5 0.5 1 pdn pgn sp" \
-    "$p 5 0.5 1 pdn pgn sp" \
-    "$p 5 0.5 1 pdp pgp sp" \
-    "$p 5 0.5 1 vdda vdda vdda" \
+    "$p 4 0.5 1 vdda vdda vdda" \
+    "$p 4 0.5 1 pdp pgp sp" \
+    "$p 4 0.5 1 pdn pgn sp" \
+    "$p 4 0.5 1 pdn pgn sp" \
+    "$p 4 0.5 1 pdp pgp sp" \
+    "$p 4 0.5 1 pdp pgp sp" \
+    "$p 4 0.5 1 pdn pgn sp" \
+    "$p 4 0.5 1 pdn pgn sp" \
+    "$p 4 0.5 1 pdp pgp sp" \
+    "$p 4 0.5 1 vdda vdda vdda" \
 ]
 
 # capacitors {w l top bottom}, first plate on TopMetal1; two rows in mirror order

@@ -11,8 +11,8 @@ file mkdir $scratch
 source [file join $root tests testlib.tcl]
 
 # the schematic's ratios that the bench compares with
-set r1 3.1935
-set r2 1.5917
+set r1 3.2237
+set r2 1.6039
 
 # Write the stand-in with capacitors in fF: cf c1 c2a c2b of each side;
 # 'drop' leaves one inner node out, as a cell that lacks it

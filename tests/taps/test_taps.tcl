@@ -170,8 +170,8 @@ proc conversions {residues errors {copy_errors {}} {steps {}}} {
             if {$copy_error eq ""} {
                 set copy_error 0.0
             }
-            # all of the shared step on C1: -11.85 d1 / 50.4 (units of taps.tcl)
-            set d1 [expr {-$expected * (1.0 - $copy_error) * 50.4 / 11.85}]
+            # all of the shared step on C1: -11.99 d1 / 50.61 (units of taps.tcl)
+            set d1 [expr {-$expected * (1.0 - $copy_error) * 50.61 / 11.99}]
             dict set item step $step
             dict set item s1 1
             dict set item half [expr {$k % 2 == 0 ? "a" : "b"}]
