@@ -312,59 +312,16 @@ let t_rw_conv = (ac8.v(outp_conv)-ac8.v(outn_conv))/(ac7.v(outp_conv)-ac7.v(outn
 let t_rw_cm_track = ac10.v(outp_track)/ac9.v(outp_track) - 1
 let t_rw_cm_conv = ac10.v(outp_conv)/ac9.v(outp_conv) - 1
 
-* find each crossover and its phase
-let m_copy = db(t_copy)
-let p_copy = 180/pi*cph(t_copy)
-meas ac fu_copy when m_copy=0 fall=1
-meas ac ph_copy find p_copy at=fu_copy
-let pm_copy = 180 + ph_copy
-let m_track = db(t_track)
-let p_track = 180/pi*cph(t_track)
-meas ac fu_track when m_track=0 fall=1
-meas ac ph_track find p_track at=fu_track
-let pm_track = 180 + ph_track
-let m_conv = db(t_conv)
-let p_conv = 180/pi*cph(t_conv)
-meas ac fu_conv when m_conv=0 fall=1
-meas ac ph_conv find p_conv at=fu_conv
-let pm_conv = 180 + ph_conv
-let m_cm_track = db(t_cm_track)
-let p_cm_track = 180/pi*cph(t_cm_track)
-meas ac fu_cm_track when m_cm_track=0 fall=1
-meas ac ph_cm_track find p_cm_track at=fu_cm_track
-let pm_cm_track = 180 + ph_cm_track
-let m_cm_conv = db(t_cm_conv)
-let p_cm_conv = 180/pi*cph(t_cm_conv)
-meas ac fu_cm_conv when m_cm_conv=0 fall=1
-meas ac ph_cm_conv find p_cm_conv at=fu_cm_conv
-let pm_cm_conv = 180 + ph_cm_conv
-let m_cmfb = db(t_cmfb)
-let p_cmfb = 180/pi*cph(t_cmfb)
-meas ac fu_cmfb when m_cmfb=0 fall=1
-meas ac ph_cmfb find p_cmfb at=fu_cmfb
-let cm_pm_deg = 180 + ph_cmfb
+* find each crossover and its phase: pm_X for each loop gain t_X
+foreach loop copy track conv cm_track cm_conv cmfb rw_track rw_conv rw_cm_track rw_cm_conv
+  let m_$loop = db(t_$loop)
+  let p_$loop = 180/pi*cph(t_$loop)
+  meas ac fu_$loop when m_$loop=0 fall=1
+  meas ac ph_$loop find p_$loop at=fu_$loop
+  let pm_$loop = 180 + ph_$loop
+end
+let cm_pm_deg = pm_cmfb
 let cm_ugf_mhz = fu_cmfb/1e6
-
-let m_rw_track = db(t_rw_track)
-let p_rw_track = 180/pi*cph(t_rw_track)
-meas ac fu_rw_track when m_rw_track=0 fall=1
-meas ac ph_rw_track find p_rw_track at=fu_rw_track
-let pm_rw_track = 180 + ph_rw_track
-let m_rw_conv = db(t_rw_conv)
-let p_rw_conv = 180/pi*cph(t_rw_conv)
-meas ac fu_rw_conv when m_rw_conv=0 fall=1
-meas ac ph_rw_conv find p_rw_conv at=fu_rw_conv
-let pm_rw_conv = 180 + ph_rw_conv
-let m_rw_cm_track = db(t_rw_cm_track)
-let p_rw_cm_track = 180/pi*cph(t_rw_cm_track)
-meas ac fu_rw_cm_track when m_rw_cm_track=0 fall=1
-meas ac ph_rw_cm_track find p_rw_cm_track at=fu_rw_cm_track
-let pm_rw_cm_track = 180 + ph_rw_cm_track
-let m_rw_cm_conv = db(t_rw_cm_conv)
-let p_rw_cm_conv = 180/pi*cph(t_rw_cm_conv)
-meas ac fu_rw_cm_conv when m_rw_cm_conv=0 fall=1
-meas ac ph_rw_cm_conv find p_rw_cm_conv at=fu_rw_cm_conv
-let pm_rw_cm_conv = 180 + ph_rw_cm_conv
 
 * report: the reset margins are the worse of the break at the virtual
 * ground and the whole loop at the outputs, each with and without the top

@@ -8,7 +8,9 @@ held, with its failing case, its severity, the fix that the design carries (or
 the reason for none), and the test or run that covers it now. Rows 11 to 14
 come from a second reading of the plan, rows 15 to 23 from the review of the
 first transistor cut, rows 24 to 27 from the review of the revised OTA
-plan, and rows 28 to 30 from the runs of the revised OTA.
+plan, rows 28 to 30 from the runs of the revised OTA, and rows 31 to 40
+from the review of the corner-closed schematic and the first drawn core
+(its findings 24 to 33, in order).
 
 A covering entry names a row of ``signoff/ovelta.limits.toml`` (run by
 ``signoff run signoff/ovelta.toml``), a bench under ``benches/``, or an own
@@ -334,6 +336,122 @@ says so and the item stands in ``signoff/pending``.
        cycles after power-up, then resets the logic and checks the sums
        after that reset; the power-up transient is stated in the README.
      - Row tap_check (every corner).
+   * - 31
+     - The first drawn core is wired through channels, a router in all but
+       name: every net on its own Metal3 track, so the FIR's written nodes
+       carry 50 to 280 fF (C1/C_F and C2/C_F 38 to 44% off), an OTA output
+       couples 7.7 fF onto its own AC-coupled gate (loaded gain 43.8 to
+       45.4 dB against 54), and the cells take 9,023 and 28,445 um^2. The
+       OTA's own configuration could not pass either: its ota_loop took
+       the schematic FIR and bias.
+     - serious
+     - The OTA's configuration judges the OTA alone: ``ota_alone`` loads it
+       with kit capacitors and switches equal to the FIR's and the CDAC's
+       and biases it through a kit mirror (57.40 / 57.96 / 55.89 dB on the
+       schematic against ota_loop's 57.38 / 57.95 / 55.87); ``ota_caps``
+       prints its output-to-gate and gate-to-gate capacitances. The redraw
+       along the signal is begun with the FIR's capacitor array
+       (``layout/ovelta_fir_new.tcl``: columns C2b C1 C2a C_F | C_F C2a C1
+       C2b at a 5 um pitch, dummy ring, 1.9% and 3.2% wiring on c1p and
+       c2ap before the switches); the OTA is not redrawn yet.
+     - Rows ota_gain (``signoff/ovelta_ota.toml``, extracted) and fir_ratio
+       (``signoff/ovelta_fir.toml``, extracted), both open with the first
+       cut in ``signoff/pending`` (layout_ota, layout_fir).
+   * - 32
+     - The schematic drew one wide finger where the layout draws several;
+       with the kit's PSP one 20 um finger carries 36% less current per um
+       than 5 um fingers (extracted OTA 5.23 uA against 4.41 uA).
+     - serious
+     - Every MOS of ovelta_ota and ovelta_fir and the sampler's devices of
+       4 um and more carry their fingers (ng, w the total), with the
+       junctions the kit computes for them; the OTA resized to 4.49 uA at tt (tail
+       branch 0.48 um, vbn replica 0.38 um, vbnc replica 9 um long, PMOS
+       inputs 4 x 4 um), C1 and C2 1.2% larger (11.99 and 5.82 units) so
+       the taps centre between slow and fast (``doc/design_failures.md``,
+       'Wide single fingers in the OTA schematic', 'Fingers moved the taps
+       at slow').
+     - ``ota_loop`` current and gain at tt, slow and fast; every converter
+       row (CI).
+   * - 33
+     - On mismatch samples the copy mixes gain and offset: 2.22 to 3.60%
+       against 8 r while the gain is the nominal one; a rule on the gain
+       alone would pass a failed offset store (tens of mV).
+     - moderate
+     - The copy bench writes each held delta with its residue and
+       ``benches/copyfit.tcl`` fits each cap's copy as a line, 8 g r + o,
+       printing g, o, the worst residual and o's DC shift (o/8 of the
+       span); g within 1% of the nominal run's gain and the magnitude of o within 4 mV on
+       the three samples at tt.
+     - Rows copy_gain_seeds, copy_offset_seeds and copy_gain_ref;
+       ``tests/copyfit``.
+   * - 34
+     - README, design-failure notes and benches too long to read (results
+       section 110 lines of run history, notes 945 lines, one note 150,
+       twelve copies of one measure block in the copy bench).
+     - moderate
+     - The README is the front page (what, diagram, results table with each
+       figure's run, how to run, sign-off, layout); each note is symptom,
+       cause, fix and run, the attempts in tables; the copy bench and the
+       others loop over their cases.
+     - Reading.
+   * - 35
+     - Codes after reset and after a clock stop: the floating gates take
+       about five copies to settle after power-up, and a clock stopped long
+       enough for them to leak does the same.
+     - minor
+     - Stated for the datasheet (README, Results): after a logic reset
+       conversions 0 and 1 find C1 and C2 marked empty and are not shaped;
+       the sum of conversion 2 errs 1.79% at tt against 1.91 to 2.29% for
+       conversions 3 to 9 (taps deck read from conversion 2, outside CI,
+       commit 0e571f8), so the codes are shaped from conversion 2. After
+       power-up the floating gates take about five conversions (row 30).
+       A clock stop at 85 C is not measured yet.
+     - Row tap_check (conversions 3 to 9 after a reset, every corner);
+       ``signoff/pending`` (clock_stop).
+   * - 36
+     - CI margin once the core is extracted: the extracted core adds
+       coupling capacitors to every converter time point, and the switch
+       order margin was 0.040 ns at fast.
+     - minor
+     - The code-count decks' setting and the FIR's sum handshake took the
+       cost to 0.539 of the device evaluations of a cycle (attempts in
+       ``doc/design_failures.md``, 'Cost of a conversion cycle'); the
+       extracted core is not in the converter yet.
+     - The CI log's cost a cycle (CPU and device evaluations);
+       ``signoff/pending`` (cpu_per_cycle); row switch_order on the
+       schematic (0.093 ns at fast on commit 94bb5ea).
+   * - 37
+     - A 2 fF output-to-gate budget still costs 6 to 14 dB of gain: each
+       output's coupling onto its own side's gates is negative
+       differential feedback, which mirroring does not cancel.
+     - serious
+     - Budget: own side minus other side at most 0.3 fF a gate, the
+       extracted loaded gain within 1.5 dB of the schematic's as the judge.
+     - ``ota_caps`` under ``signoff sim`` (first cut, tt, commit 0e571f8:
+       outp onto its own NMOS gate 7.89 fF, onto the other side's 0.11;
+       25.8 fF between the PMOS gates, 13.6 on the schematic through the
+       shared tail); row ota_gain on the extraction, open with the first
+       cut.
+   * - 38
+     - An offset left out of the seed criterion hides a failed offset store.
+     - serious
+     - the magnitude of o within 4 mV on every sample, each sample's err_pct still printed.
+     - Row copy_offset_seeds; the copy bench's err_pct on each sample.
+   * - 39
+     - gm of 90 uS a side is out of reach at 4.5 uA.
+     - serious (plan)
+     - C_F drawn 4.8% small centres the copy gain over the corners with the
+       settling included (row 24).
+     - Row copy_error at every corner.
+   * - 40
+     - The column rule does not fit a 4,500 um^2 FIR: columns padded to
+       equal length put 56 units in 96 sites, 140 to 144 with the dummy ring.
+     - serious (plan)
+     - FIR at most 6,000 um^2; units that share a VSS bottom plate may stand
+       at a 5 um pitch.
+     - The FIR's area in the sign-off report (first cut 28,445 um^2; the
+       redrawn array 5,397 um^2 with its empty switch band);
+       ``signoff/pending`` (layout_fir).
 
 Residue OTA candidates
 ----------------------
