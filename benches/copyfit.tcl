@@ -21,9 +21,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_number {text} {
-    return [expr {[string is double -strict $text] && $text eq $text}]
-}
+source [file join [file dirname [info script]] wavetable.tcl]
 
 set options [dict create]
 if {[llength $argv] % 2 != 0} {

@@ -80,7 +80,7 @@ set res [dict get $figures res_mv]
 check [expr {$res > 0.4 && $res < 0.6}] "a 0.6 mV bend leaves a residual between 0.4 and 0.6 mV ($res)"
 
 # missing or garbled input fails
-foreach name {garbled no_header two_points unknown_cap extra_field empty} {
+foreach name {garbled no_header two_points unknown_cap extra_field empty not_a_number} {
     lassign [run_fit [list --nominal 1.0,1.0 --file [file join $cases $name.txt]]] status
     check [expr {$status != 0}] "$name.txt fails"
 }
