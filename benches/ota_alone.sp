@@ -17,9 +17,9 @@ OTA alone: loaded open-loop gain in the copy configuration
 * reference diode; vcm comes from a second iref through the bias cell's
 * replica input pair (kit devices, same sizes), so the OTA sees the levels of
 * the bias cell without its reference. iref is set for each corner in
-* signoff/ovelta_ota.toml to what the bias cell's reference carries there
-* (205, 153 and 303 nA at tt, slow and fast: the OTA then draws within 1% of
-* its current in ota_loop).
+* signoff/ovelta_ota.toml (205, 153 and 303 nA at tt, slow and fast) so
+* that the OTA draws within 1% of its current in ota_loop; the values were
+* found by matching that current, not read from the bias cell.
 * The loop is broken between the virtual ground (xp, xn) and the OTA input
 * (gp, gn); a differential test voltage there gives the gain, read at 1 kHz
 * (below the open-loop pole, above the hold inductors).
