@@ -29,8 +29,11 @@ its error is shaped by NTF(z) = 1 - c1 z^-1 + c2 z^-2 (c1 = 2 c2 = 1.99).
 
 Each block is one SPICE subcircuit under `cells/` (`ovelta.spice` is the
 top), the control logic is `rtl/ovelta_ctrl.sv`, run inside ngspice through
-d_cosim. The sum is timed by the FIR itself (its sdone handshake), so a
-conversion fires the comparator five times, once a bit.
+d_cosim. The clock is 1 MHz and high for 250 ns, the tracking phase: the
+input is sampled at the falling edge, and the conversion and the copy use
+the rest of the low phase. A 50% duty clock shortens the copy by 250 ns and
+fails copy_error. The sum is timed by the FIR itself (its sdone handshake),
+so a conversion fires the comparator five times, once a bit.
 
 ## Results
 
@@ -39,18 +42,18 @@ All figures come from one run of `.ci/run` on a clean clone of commit
 converter ran on the cells' subcircuits (transistors with the fingers and
 junctions as drawn, the logic as RTL through d_cosim); "extracted" means the
 drawn cell's extraction. The converter's sign-off ended SIGNOFF OPEN: every
-row below is met, and what fails is on `signoff/pending` (the model, logic
-and flow rows, not built yet).
+row below is met on the schematic, and what fails is on `signoff/pending`
+(the model, logic and flow rows, not built yet).
 
 | row | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|
 | function_tt, worst level error (five levels, 12 cycles a level) | <= 1% of span | 0.156% | | | schematic |
-| function, worst end error (+-0.89 V, 16 cycles each) | <= 1% | 0.292% | 0.031% | 0.031% | schematic |
-| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.094%, 0.063% | 0.063%, 0.063% | 0.063%, 0.125% | schematic |
-| power, analog supply plus reference | <= 12 uW | 9.21 uW | | | schematic |
-| power stretch | <= 7 uW | 9.21 uW (missed, stretch) | | | schematic |
+| function, worst end error (+-0.89 V, 16 cycles each) | <= 1% | 0.292% | 0.031% | 0.031% | schematic; with the first-cut OTA and FIR extracted, misses 1% at every corner, and at fast sdone is counted twice |
+| dc_mean, 100-cycle mean at +0.5 V, mismatch samples 1 and 2 | <= 1% | 0.094%, 0.063% | 0.063%, 0.063% | 0.063%, 0.125% | schematic; with the first-cut OTA and FIR extracted, misses 1% at every corner, and at fast sdone is counted twice |
+| power, analog supply plus reference | <= 12 uW | 9.21 uW | | | schematic; fails with the first-cut OTA and FIR extracted |
+| power stretch | <= 7 uW | 9.21 uW (missed, stretch) | | | schematic; fails with the first-cut OTA and FIR extracted |
 | conversion_time, sampling edge to residue settled | <= 300 ns | | 176.6 ns | | schematic |
-| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.68% | 2.16% | 2.89% | schematic |
+| copy_error, residues to +-(0.5 LSB + 12 mV), both orders | <= 3% | 2.68% | 2.16% | 2.89% | schematic; fails with the first-cut OTA and FIR extracted, at every corner |
 | copy_gain_seeds, g on mismatch samples 1 to 3 against nominal (project row) | within 1% | +0.12, +0.10, -0.11% | | | schematic |
 | copy_offset_seeds, o on samples 1 to 3 (project row) | <= 4 mV | 0.22, 1.99, 0.22 mV | | | schematic |
 | copy_gain_ref, nominal g against the bench's reference (project row) | within 0.1% | 0.000% | | | schematic |
@@ -134,8 +137,9 @@ output-to-gate and gate-to-gate capacitances printed by `ota_caps` under
 `signoff sim`) and `signoff/ovelta_fir.toml` (DRC, LVS, extraction; the
 capacitor ratios in `fir_ratios`). Both are first cuts and pass DRC and
 LVS, but they wire every net on its own Metal3 track in channels, so
-their extracted rows are open (`signoff/pending`) and the converter still
-runs on the schematics. From the sign-off reports of the CI run above: the OTA 8,973 um^2 with
+their extracted rows are open (`signoff/pending`) and the converter's
+sign-off runs on the schematics (Results says which rows the first cuts
+fail). From the sign-off reports of the CI run above: the OTA 8,973 um^2 with
 876 fF of extracted wiring, loaded gain 44.7 / 45.3 / 43.9 dB extracted
 (tt / slow / fast). The output-to-gate budget (own side minus other side
 at most 0.3 fF a gate beyond the schematic's) is far off: `signoff sim
